@@ -1,0 +1,69 @@
+# gamlay: primitives, benches and sign-off on the IHP SG13G2 kit
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/$(PDK)
+
+VENV ?= $(HOME)/.cache/gamlay/venv
+PYTHON := $(VENV)/bin/python3
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+PRIMS := npn_array npn_array_v cascode_core
+BENCHES := ft
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# xschem exits 1 with no netlist where HOME has no .xschem, and where many start in one second
+XSCHEM := mkdir -p $(HOME)/.xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/xschem:$(CURDIR)/xschem \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC)
+XSCHEM_TCL := set undo_type memory
+
+.PHONY: all prims benches update-benches signoff test clean
+.DELETE_ON_ERROR:
+
+all: prims benches
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+build/drawn: $(wildcard gamlay/*.py) $(VENV)/installed
+	$(PYTHON) -m gamlay.build build $(PRIMS)
+	touch $@
+
+# The simulation form of each device, not the kit's lvs_format, which writes an npn13G2 of Nx emitters
+# as m=Nx devices of one emitter: LVS takes both, and --schematic runs then simulate the drawn device.
+build/netlist/%.spice: build/drawn
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); set top_is_subckt 1' -o $(CURDIR)/build/netlist -N $*.spice build/xschem/$*.sch >build/netlist/$*.log 2>&1
+	sed -i 's|$(CURDIR)/||g' $@
+
+build/lef/%.lef: build/drawn scripts/lef.tcl
+	@mkdir -p $(@D)
+	CELL=$* GDS=build/gds/$*.gds LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) scripts/lef.tcl >build/lef/$*.log 2>&1
+
+prims: $(PRIMS:%=build/netlist/%.spice) $(PRIMS:%=build/lef/%.lef)
+
+# testbenches netlisted to build/benches; update-benches copies them to the committed benches/
+build/benches/%.spice: xschem/%_tb.sch build/drawn
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o $(CURDIR)/build/benches -N $*.spice $< >build/benches/$*.log 2>&1
+	sed -i 's|$(CURDIR)/||g' $@
+
+benches: $(BENCHES:%=build/benches/%.spice)
+
+update-benches: benches
+	cp $(BENCHES:%=build/benches/%.spice) benches/
+
+signoff: all
+	@failed=0; for config in $(CONFIGS); do \
+	  PATH=$(VENV)/bin:$$PATH signoff run $$config || failed=1; \
+	done; exit $$failed
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+"""xschem views of a primitive: a symbol with the cell's ports and a schematic of the kit's device symbols."""
+
+import re
+
+from gamlay.kit import pdk_root
+
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
+PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{[^}]*\bname=(\w+)")
+
+
+def kit_symbol_pins(symbol):
+    """Pin positions of a kit symbol, from its B 5 boxes."""
+    path = pdk_root() / "libs.tech" / "xschem" / symbol
+    pins = {}
+    for line in path.read_text().splitlines():
+        match = PIN.match(line)
+        if match:
+            x1, y1, x2, y2 = (float(v) for v in match.groups()[:4])
+            pins[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    if not pins:
+        raise ValueError(f"{path} has no pins")
+    return pins
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def symbol(name, ports):
+    half = 10 * (len(ports) + 1)
+    lines = [
+        HEADER.rstrip("\n"),
+        'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+        "V {}",
+        "S {}",
+        "E {}",
+        f"P 4 5 -40 {-half} 40 {-half} 40 {half} -40 {half} -40 {-half} {{}}",
+        f"T {{@symname}} -35 {-half - 25} 0 0 0.25 0.25 {{}}",
+        f"T {{@name}} -35 {half + 5} 0 0 0.25 0.25 {{}}",
+    ]
+    for i, port in enumerate(ports):
+        y = -half + 20 * (i + 1)
+        lines += [
+            f"B 5 -62.5 {y - 2.5} -57.5 {y + 2.5} {{name={port} dir=inout}}",
+            f"L 4 -60 {y} -40 {y} {{}}",
+            f"T {{{port}}} -35 {y - 6} 0 0 0.2 0.2 {{}}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def schematic(ports, devices):
+    lines = [HEADER.rstrip("\n"), "K {}", "V {}", "S {}", "E {}"]
+    for i, port in enumerate(ports):
+        lines.append(f"C {{devices/iopin.sym}} -300 {-200 + 30 * i} 0 0 {{name=p{i + 1} lab={port}}}")
+    label = 0
+    for i, device in enumerate(devices):
+        x, y = 200 * (i % 8), 200 * (i // 8)
+        params = "\n".join(f"{key}={value}" for key, value in device.params.items())
+        lines.append(f"C {{{device.symbol}}} {x} {y} 0 0 {{name={device.name}\n{params}}}")
+        for pin, (px, py) in kit_symbol_pins(device.symbol).items():
+            label += 1
+            net = device.nets[pin]
+            lines.append(f"C {{devices/lab_pin.sym}} {number(x + px)} {number(y + py)} 0 0 {{name=l{label} lab={net}}}")
+    return "\n".join(lines) + "\n"

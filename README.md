@@ -1,0 +1,43 @@
+# gamlay
+
+gamlay is a Python library of compact layout primitives for the IHP SG13G2 kit, and of the 60 GHz receive
+blocks built from them. Each primitive is a parameter record that checks its own fields and draws one GDS
+cell around the kit's device PCells, with its xschem symbol and schematic, its netlist and its LEF. The
+first release is proved on a three-stage cascode LNA for 57 to 66 GHz.
+
+## Set-up and use
+
+The project needs these tools on the machine: `signoff` (the project's sign-off), ngspice 45, xschem,
+Magic, KLayout, GNU make, patch, Python 3.11 with venv, and the ihp-sg13g2 kit under `$PDK_ROOT`
+(default `/opt/pdk`). Everything else is installed by the Makefile into a virtual environment
+(`$VENV`, default `~/.cache/gamlay/venv`) from the pinned `requirements.txt`.
+
+    make          # every layout, symbol, schematic, netlist, LEF and bench deck, into build/
+    make test     # the unit tests, then signoff run on every configuration in signoff/
+
+Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is signed off. A run that
+ends `SIGNOFF OPEN` has failures, and every one of them is an open item of `signoff/pending`.
+`.ci/run` is what CI runs: it installs what is missing, calls `make test`, prints the time of each
+sign-off check and then `signoff/pending`.
+
+## Cells
+
+| cell | record | what it is |
+|---|---|---|
+| npn_array | `NpnArray(variant="npn13G2", nx=8, count=2)` | two npn13G2 of eight emitters in parallel, in a p-tap ring |
+| npn_array_v | `NpnArray(variant="npn13G2v", nx=2, emitter_length=2.0, count=2)` | two npn13G2v of two 2 um emitters in parallel |
+| cascode_core | `CascodeCore(nx=8)` | a CE and a CB npn13G2 of eight emitters, stacked in one ring |
+
+`gamlay/cells.py` lists them, and `doc/primitives.md` describes how they are drawn and what sign-off found.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| `gamlay/` | the Python package: records, drawing, xschem views, readback, bench post scripts |
+| `xschem/` | testbenches |
+| `benches/` | ngspice decks netlisted from the testbenches (`make update-benches` renews them) |
+| `scripts/` | the Magic script that writes LEF |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `tests/` | unit tests, `cases/` (written here) and `faults/` (deliberate test bugs) |
+| `doc/` | design notes |
