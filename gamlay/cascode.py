@@ -11,8 +11,8 @@ import klayout.db as db
 
 from gamlay import record as check
 from gamlay.geometry import cut_array, layer, pin, um
-from gamlay.kit import KIT, RULES, check_kit
-from gamlay.npn import RING_GAP, NpnArray, check_ring_width, place_row, surround
+from gamlay.kit import KIT, RULES
+from gamlay.npn import COUNT_MAX, RING_GAP, VARIANTS, NpnArray, check_ring_width, place_row, surround
 
 TAB = 1.2
 
@@ -27,9 +27,9 @@ class CascodeCore:
     ports = ("C", "BCB", "BCE", "E", "SUB")
 
     def __post_init__(self):
-        check_kit("CascodeCore", self.kit)
-        check.integer("CascodeCore", "nx", self.nx, 1, 10)
-        check.integer("CascodeCore", "count", self.count, 1, 16)
+        check.kit("CascodeCore", self.kit)
+        check.integer("CascodeCore", "nx", self.nx, 1, VARIANTS["npn13G2"].nx_max)
+        check.integer("CascodeCore", "count", self.count, 1, COUNT_MAX)
         check_ring_width("CascodeCore", self.ring_width)
 
     @property

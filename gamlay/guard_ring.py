@@ -6,7 +6,7 @@ import klayout.db as db
 
 from gamlay import record as check
 from gamlay.geometry import cut_array, layer, pin, um
-from gamlay.kit import KIT, RULES, check_kit
+from gamlay.kit import KIT, RULES
 
 WIDTH_MIN = round(RULES["Cnt.a"] + 2 * RULES["Cnt.c"], 3)
 WIDTH_MAX = 10.0
@@ -23,7 +23,7 @@ class GuardRing:
     kit: str = KIT
 
     def __post_init__(self):
-        check_kit("GuardRing", self.kit)
+        check.kit("GuardRing", self.kit)
         check.choice("GuardRing", "kind", self.kind, ("ptap",))
         if not isinstance(self.box, (tuple, list)) or len(self.box) != 4:
             raise check.RecordError("GuardRing", "box", self.box, "four numbers (x0, y0, x1, y1) in um")

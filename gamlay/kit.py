@@ -49,13 +49,6 @@ class KitError(RuntimeError):
     pass
 
 
-def check_kit(record, kit):
-    from gamlay.record import RecordError
-
-    if kit != KIT:
-        raise RecordError(record, "kit", kit, f"only {KIT!r}")
-
-
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -12,7 +12,8 @@ import klayout.db as db
 from gamlay import record as check
 from gamlay.geometry import layer, pin, um
 from gamlay.guard_ring import WIDTH_MAX, WIDTH_MIN, GuardRing
-from gamlay.kit import DBU, KIT, RULES, KitError, check_kit, pcell_library
+from gamlay.kit import DBU, KIT, RULES, KitError, pcell_library
+from gamlay.xschem import Device
 
 
 @dataclass(frozen=True)
@@ -59,16 +60,6 @@ RING_GAP = 0.1
 
 
 @dataclass(frozen=True)
-class Device:
-    """One instance of a kit symbol in a schematic, with its pins' nets."""
-
-    name: str
-    symbol: str
-    params: dict
-    nets: dict
-
-
-@dataclass(frozen=True)
 class NpnArray:
     variant: str = "npn13G2"
     nx: int = 1
@@ -81,7 +72,7 @@ class NpnArray:
     ports = ("C", "B", "E", "SUB")
 
     def __post_init__(self):
-        check_kit("NpnArray", self.kit)
+        check.kit("NpnArray", self.kit)
         check.choice("NpnArray", "variant", self.variant, tuple(VARIANTS))
         spec = VARIANTS[self.variant]
         check.integer("NpnArray", "nx", self.nx, 1, spec.nx_max)

@@ -3,7 +3,7 @@
 import math
 import re
 
-from gamlay.kit import GRID
+from gamlay.kit import GRID, KIT
 
 
 class RecordError(ValueError):
@@ -11,6 +11,12 @@ class RecordError(ValueError):
         super().__init__(f"{record}.{field} = {value!r} is refused: allowed {allowed}")
         self.record = record
         self.field = field
+
+
+def kit(record, value):
+    if value != KIT:
+        raise RecordError(record, "kit", value, f"only {KIT!r}")
+    return value
 
 
 def number(record, field, value, low, high, unit="um"):

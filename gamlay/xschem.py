@@ -1,11 +1,22 @@
 """xschem views of a primitive: a symbol with the cell's ports and a schematic of the kit's device symbols."""
 
 import re
+from dataclasses import dataclass
 
 from gamlay.kit import pdk_root
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
 PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{[^}]*\bname=(\w+)")
+
+
+@dataclass(frozen=True)
+class Device:
+    """One instance of a kit symbol in a schematic, with the net on each of its pins."""
+
+    name: str
+    symbol: str
+    params: dict
+    nets: dict
 
 
 def kit_symbol_pins(symbol):
