@@ -32,6 +32,8 @@ def run(deck, folder, corner="typical", temp=27, params=None):
         ["ngspice", "-b", "deck.spice"], cwd=folder, env=environment, capture_output=True, text=True
     )
     (folder / "deck.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+    # ngspice exits 0 after a failed measure or a vector that does not exist, so its messages decide
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "Error" in output or "Warning from checkvalid" in output:
         raise SimulationError(f"ngspice exited with {result.returncode} in {folder}; see deck.log")
     return result.stdout

@@ -1,0 +1,62 @@
+import re
+
+import pytest
+
+from gamlay import xschem
+from gamlay.cascode import CascodeCore
+from gamlay.ngspice import SimulationError, run
+from gamlay.npn import NpnArray
+
+LABEL = re.compile(r"^C \{devices/lab_pin.sym\} (\S+) (\S+) 0 0 \{name=\w+ lab=(\w+)\}$", re.M)
+PORT = re.compile(r"^C \{devices/iopin.sym\} \S+ \S+ 0 0 \{name=\w+ lab=(\w+)\}$", re.M)
+SYMBOL_PIN = re.compile(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=inout\}$", re.M)
+
+
+def test_symbol_pins_follow_the_ports_in_order():
+    assert SYMBOL_PIN.findall(xschem.symbol("cascode_core", CascodeCore.ports)) == list(CascodeCore.ports)
+
+
+def test_schematic_labels_sit_on_the_kit_symbol_pins():
+    text = xschem.schematic(CascodeCore.ports, CascodeCore().schematic())
+    assert PORT.findall(text) == list(CascodeCore.ports)
+    labels = {(float(x), float(y)): net for x, y, net in LABEL.findall(text)}
+    pins = xschem.kit_symbol_pins("sg13g2_pr/npn13G2.sym")
+    assert pins == {"C": (20, -30), "B": (-20, 0), "E": (20, 30), "S": (20, 0)}
+    assert {labels[(x, y)] for x, y in (pins["C"], pins["B"], pins["E"], pins["S"])} == {"MID", "BCE", "E", "SUB"}
+    assert labels[(200 + 20, -30)] == "C"
+    assert labels[(200 + 20, 30)] == "MID"
+
+
+def test_npn13g2v_schematic_carries_its_emitter_length():
+    devices = NpnArray(variant="npn13G2v", nx=2, emitter_length=2.5, count=3).schematic()
+    assert [d.name for d in devices] == ["Q1", "Q2", "Q3"]
+    assert {d.params["El"] for d in devices} == {"2.5"}
+    assert {d.params["model"] for d in devices} == {"npn13G2v"}
+
+
+def test_a_kit_symbol_without_pins_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "libs.tech" / "xschem").mkdir(parents=True)
+    (tmp_path / "libs.tech" / "xschem" / "empty.sym").write_text("v {}\nK {}\n")
+    monkeypatch.setattr(xschem, "pdk_root", lambda: tmp_path)
+    with pytest.raises(ValueError, match="no pins"):
+        xschem.kit_symbol_pins("empty.sym")
+
+
+def test_ngspice_refuses_an_unknown_corner(tmp_path):
+    with pytest.raises(ValueError, match="corner"):
+        run("* title\n.end\n", tmp_path, corner="nokit")
+
+
+@pytest.mark.parametrize(
+    "control",
+    ["op\nprint v(nothing)", "op\nmeas op nothing find v(a)", "ac lin 2 1e9 2e9\nmeas ac nothing when v(a)=5"],
+    ids=["missing-vector", "bad-measure", "measure-out-of-range"],
+)
+def test_ngspice_fails_on_a_broken_deck(tmp_path, control):
+    with pytest.raises(SimulationError):
+        run(f"* broken\nV1 a 0 dc 1 ac 1\nR1 a 0 1k\n.control\n{control}\n.endc\n.end\n", tmp_path)
+
+
+def test_ngspice_passes_a_sound_deck(tmp_path):
+    output = run("* sound\nV1 a 0 dc 1\nR1 a 0 1k\n.control\nop\nprint i(v1)\n.endc\n.end\n", tmp_path)
+    assert "i(v1) = -1.00000e-03" in output
