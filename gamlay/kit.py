@@ -11,9 +11,7 @@ DBU = 0.001
 
 LAYERS = {
     "Activ": (1, 0),
-    "GatPoly": (5, 0),
     "Cont": (6, 0),
-    "nSD": (7, 0),
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
@@ -30,14 +28,9 @@ LAYERS = {
 
 # rules from the kit's layout rules, in um
 RULES = {
-    "Act.b": 0.21,
     "Cnt.a": 0.16,
     "Cnt.b": 0.18,
     "Cnt.c": 0.07,
-    "M1.a": 0.16,
-    "M1.b": 0.18,
-    "M1.c1": 0.05,
-    "M2.b": 0.21,
     "V1.a": 0.19,
     "V1.b": 0.22,
     "V1.c1": 0.05,
