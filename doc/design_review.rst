@@ -2,9 +2,10 @@ Design review
 =============
 
 The architecture ("gamlay architecture") was read twice before the blocks it describes were built, by
-readers who worked failing cases through it. This table carries the cases forward, each with its fix and the test or run that must show
-it. A part that is not built yet carries its case as a rule, and its row in ``signoff/pending`` says so
-until the part and its test exist. The nine findings of the first reading are not entered here yet.
+readers who worked failing cases through it. This table carries the cases forward, each with its fix
+and the test or run that must show it. A part that is not built yet carries its case as a rule, and its
+row in ``signoff/pending`` says so until the part and its test exist. The nine findings of the first
+reading are not entered here yet.
 
 Second reading
 --------------
@@ -35,8 +36,8 @@ each one held. None of the parts is built yet.
      - The extracted netlist holds devices, coil models and wiring capacitance only. A 50 um TopMetal2
        lead of 6 um width is 0.2 nH/mm x 0.05 mm x (ln(100/9) + 0.5) = 29 pH, 12% of a 235 pH collector
        feed, which moves that stage's peak down about 6%. By the droop figures of "gamlay architecture"
-       (The LNA) a 5% shift goes past the 3 dB limit, and a lead in series with the 40 pH Le or in a CB bypass path changes S11
-       and mu, while the rows judge a netlist without it.
+       (The LNA) a 5% shift goes past the 3 dB limit. A lead in series with the 40 pH Le or in a CB
+       bypass path changes S11 and mu, while the rows judge a netlist without it.
      - high
      - Each RF lead, emitter return and CB bypass path enters the LNA's netlist as series L and R from
        its drawn geometry, in its coil's model or as a recognised inductor device.

@@ -31,6 +31,10 @@ class Variant:
     base_height: float
     height_per_length: float
 
+    @property
+    def fixed_length(self):
+        return self.length_min == self.length_max
+
     def footprint(self, nx, length):
         """Width and height of the PCell's outline (its pSD ring), in um."""
         width = self.base_width + self.width_per_emitter * (nx - 1)
@@ -77,7 +81,7 @@ class NpnArray:
         spec = VARIANTS[self.variant]
         check.integer("NpnArray", "nx", self.nx, 1, spec.nx_max)
         length = spec.length_min if self.emitter_length is None else self.emitter_length
-        if spec.length_min == spec.length_max:
+        if spec.fixed_length:
             if length != spec.length_min:
                 raise check.RecordError(
                     "NpnArray", "emitter_length", self.emitter_length,
@@ -105,14 +109,14 @@ class NpnArray:
 
     def pcell_params(self):
         params = {"Nx": self.nx}
-        if self.spec.length_min != self.spec.length_max:
+        if not self.spec.fixed_length:
             params["le"] = f"{self.emitter_length:.3f}u"
         return params
 
     def devices(self, nets, prefix="Q"):
         """Schematic devices of the row; nets maps C, B, E and SUB to the cell's nets."""
         params = {"model": self.spec.model, "spiceprefix": "X", "Nx": self.nx}
-        if self.spec.length_min != self.spec.length_max:
+        if not self.spec.fixed_length:
             params["El"] = f"{self.emitter_length:g}"
         pins = {"C": nets["C"], "B": nets["B"], "E": nets["E"], "S": nets["SUB"]}
         return [Device(f"{prefix}{i + 1}", self.spec.symbol, params, pins) for i in range(self.count)]

@@ -75,13 +75,15 @@ The post script `python3 -m gamlay.ft` prints the greatest of them as `ft_peak_g
 current there as `ft_peak_ic_ma`. A garbled or missing line in the points file stops the figure.
 
 The measurement was compared with a second simulation in `tests/test_ft.py`: the same bare core biased at
-10 mA behind bias tees, with h21 converted from a `.sp` analysis (`tests/cases/ft_sparam.spice`). The two
-agree within 1%.
+10 mA behind bias tees, with h21 converted from a `.sp` analysis (`tests/cases/ft_sparam.spice`). The test
+holds the two within 1% at the typical corner, and in its run they gave 238.6 GHz each.
 
 ## Sign-off
 
-These figures are from `signoff run signoff/prims.toml` in a `.ci/run` on a clean clone, on two cores,
-and from `signoff sim signoff/prims.toml ft --schematic` at each corner on the same build.
+The extracted figures, areas, wiring capacitances and fault findings are from `signoff run
+signoff/prims.toml` in `.ci/run` on clean clones of commits 32c61c7 and 018fc5d, on two cores, which gave
+the same values. The schematic column is from `signoff sim signoff/prims.toml ft --schematic` at each
+corner on the build of commit 32c61c7. The drawings have not changed since.
 
 | corner | peak fT, schematic | peak fT, extracted | collector current at the peak, extracted |
 |---|---|---|---|
