@@ -9,7 +9,6 @@ PYTHON := $(VENV)/bin/python3
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-PRIMS := npn_array npn_array_v cascode_core
 BENCHES := ft
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -18,8 +17,17 @@ XSCHEM := mkdir -p $(HOME)/.xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/x
 	xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL := set undo_type memory
 
-.PHONY: all prims benches update-benches signoff test clean
+.PHONY: all prims benches update-benches update-digests signoff test clean
 .DELETE_ON_ERROR:
+
+# PRIMS, the cells of gamlay/cells.py; make reads this file again once it is written
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include build/cells.mk
+endif
+
+build/cells.mk: gamlay/cells.py $(VENV)/installed
+	@mkdir -p $(@D)
+	cells=$$($(PYTHON) -m gamlay.cells) && echo "PRIMS := $$cells" >$@
 
 all: prims benches
 
@@ -55,6 +63,10 @@ benches: $(BENCHES:%=build/benches/%.spice)
 
 update-benches: benches
 	cp $(BENCHES:%=build/benches/%.spice) benches/
+
+# writes tests/cases/drawings.digest again; only after a drawing was changed on purpose
+update-digests: $(VENV)/installed
+	$(PYTHON) -m gamlay.digest tests/cases/drawings.digest
 
 signoff: all
 	@failed=0; for config in $(CONFIGS); do \

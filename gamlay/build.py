@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from gamlay import xschem
-from gamlay.cells import PRIMITIVES
+from gamlay.cells import CELLS
 from gamlay.kit import DBU
 
 
@@ -15,7 +15,7 @@ def write_gds(record, name, path):
     layout = db.Layout()
     layout.dbu = DBU
     layout.technology_name = "sg13g2"
-    cell, _ = record.draw(layout, name)
+    cell = record.draw(layout, name)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     options.add_cell(cell.cell_index())
@@ -26,7 +26,7 @@ def build(cells, out):
     for folder in ("gds", "xschem"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     for name in cells:
-        record = PRIMITIVES[name]
+        record = CELLS[name]
         write_gds(record, name, out / "gds" / f"{name}.gds")
         (out / "xschem" / f"{name}.sym").write_text(xschem.symbol(name, record.ports))
         (out / "xschem" / f"{name}.sch").write_text(xschem.schematic(record.ports, record.schematic()))
@@ -37,8 +37,8 @@ def main(argv=None):
     parser.add_argument("out", type=Path)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    cells = args.cells or list(PRIMITIVES)
-    unknown = [c for c in cells if c not in PRIMITIVES]
+    cells = args.cells or list(CELLS)
+    unknown = [c for c in cells if c not in CELLS]
     if unknown:
         parser.error("unknown cells: " + " ".join(unknown))
     build(cells, args.out)

@@ -11,8 +11,10 @@ import klayout.db as db
 
 from gamlay import record as check
 from gamlay.geometry import cut_array, layer, pin, um
-from gamlay.kit import KIT, RULES
-from gamlay.npn import COUNT_MAX, RING_GAP, VARIANTS, NpnArray, check_ring_width, place_row, surround
+from gamlay.guard_ring import RING_GAP, check_ring_width, surround
+from gamlay.kit import KIT, rule
+from gamlay.npn import COUNT_MAX, VARIANTS, NpnArray
+from gamlay.row import place_row
 
 TAB = 1.2
 
@@ -45,17 +47,19 @@ class CascodeCore:
     def draw(self, layout, name):
         cell = layout.create_cell(name)
         row = self.row
-        start = um(RULES["pSD.c1"]) + um(self.ring_width) + um(RING_GAP)
+        start = um(self.ring_width) + um(RING_GAP)
         lower = place_row(layout, cell, row, db.Point(start, start))
         upper = place_row(layout, cell, row, db.Point(start, lower.bbox.top))
-        ring = surround(layout, cell, [lower, upper], self.ring_width)
+        surround(layout, cell, [lower, upper], self.ring_width)
 
         # CE collector to CB emitter
         collector = lower.straps["C"]
         plate = db.Box(collector.left, collector.bottom, collector.right, upper.straps["E"].top)
         cell.shapes(layer(layout, "Metal2")).insert(plate)
-        enclosure = um(RULES["V1.c1"])
-        for cut in cut_array(collector, um(RULES["V1.a"]), um(RULES["V1.b"]), enclosure, enclosure):
+        # the bar of a one-emitter device is 0.24 um tall, so the vias take the least enclosure across it
+        size, space = um(rule("V1.a")), um(rule("V1.b"))
+        along, across = um(rule("V1.c1")), um(rule("V1.c"))
+        for cut in cut_array(collector, size, space, space, (along, across, along, across)):
             cell.shapes(layer(layout, "Via1")).insert(cut)
 
         base = upper.straps["B"]
@@ -66,4 +70,4 @@ class CascodeCore:
         pin(cell, layout, "Metal1", "BCB", tab)
         pin(cell, layout, "Metal1", "BCE", lower.straps["B"])
         pin(cell, layout, "Metal2", "E", lower.straps["E"])
-        return cell, ring
+        return cell

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from gamlay.kit import DBU, GRID, LAYERS
+from gamlay.kit import DBU, GRID, layers
 
 STEP = round(GRID / DBU)
 
@@ -16,24 +16,26 @@ def snap(value):
 
 
 def layer(layout, name):
-    number, datatype = LAYERS[name]
+    number, datatype = layers()[name]
     return layout.layer(number, datatype)
 
 
-def cut_array(box, size, space, enclosure_x, enclosure_y):
-    """Boxes of a centred array of square cuts (contacts or vias) inside box."""
-    pitch = size + space
-    nx = (box.width() - 2 * (enclosure_x + STEP) + space) // pitch
-    ny = (box.height() - 2 * (enclosure_y + STEP) + space) // pitch
-    if nx < 1 or ny < 1:
+def spread(low, high, size, space):
+    """Left edges of the most cuts of size at space that fit between low and high, centred on the grid."""
+    count = (high - low + space) // (size + space)
+    if count < 1:
         return []
-    x0 = snap(box.left + (box.width() - (nx * pitch - space)) / 2)
-    y0 = snap(box.bottom + (box.height() - (ny * pitch - space)) / 2)
-    return [
-        db.Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
-        for i in range(nx)
-        for j in range(ny)
-    ]
+    slack = high - low - (count * size + (count - 1) * space)
+    start = low + (slack // 2 // STEP) * STEP
+    return [start + i * (size + space) for i in range(count)]
+
+
+def cut_array(box, size, space_x, space_y, margins):
+    """Square cuts (contacts or vias) in box, at least margins (left, bottom, right, top) inside it."""
+    left, bottom, right, top = margins
+    xs = spread(box.left + left, box.right - right, size, space_x)
+    ys = spread(box.bottom + bottom, box.top - top, size, space_y)
+    return [db.Box(x, y, x + size, y + size) for x in xs for y in ys]
 
 
 def label(cell, layout, metal, text, point):

@@ -1,17 +1,50 @@
-"""The p-tap guard ring: a contacted Activ ring in pSD with Metal1 over it, tied to the substrate port."""
+"""The p-tap guard ring: a contacted Activ ring in pSD with Metal1 over it, tied to the substrate port.
 
+The ring's outer Activ edge is the abutment outline of every cell it encloses. Contacts keep half the
+large-array contact space (Cnt.b1) from that edge, so two rings placed outline to outline merge into one
+ring whose contacts still keep Cnt.b1 across the seam. Inside each side the contacts are spaced by Cnt.b
+along the side and by Cnt.b1 across it, so no side, however wide, is a large array with both spaces short.
+"""
+
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from gamlay import record as check
-from gamlay.geometry import cut_array, layer, pin, um
-from gamlay.kit import KIT, RULES
+from gamlay.geometry import STEP, cut_array, layer, pin, um
+from gamlay.kit import DBU, KIT, rule
 
-WIDTH_MIN = round(RULES["Cnt.a"] + 2 * RULES["Cnt.c"], 3)
-WIDTH_MAX = 10.0
+WIDTH_MAX = 2.0
 SIDE_MIN = 1.0
-SIDE_MAX = 2000.0
+SIDE_MAX = 600.0
+COORDINATE_MAX = 2000.0
+WIDEST = "the widest ring that sign-off judges as an edge cell"
+LARGEST = "the largest ring that sign-off judges as an edge cell"
+
+# Activ of our ring clears the PCell's own substrate ring, which sits 0.2 um inside its outline
+RING_GAP = 0.1
+
+
+def outer_margin():
+    """Least distance from a contact to the outline, in database units."""
+    return math.ceil(um(rule("Cnt.b1")) / 2 / STEP) * STEP
+
+
+def width_min():
+    return round((um(rule("Cnt.a")) + um(rule("Cnt.c")) + outer_margin()) * DBU, 3)
+
+
+def check_ring_width(record, width, field="ring_width"):
+    low = width_min()
+    if check.is_number(width) and width < low:
+        raise check.RecordError(
+            record, field, width,
+            f"{low} to {WIDTH_MAX} um, since a narrower ring holds no contact that keeps Cnt.c from its "
+            f"inner edge and half of Cnt.b1 from its outer edge, which abutted rings need",
+        )
+    check.number(record, field, width, low, WIDTH_MAX, why=WIDEST)
+    check.on_grid(record, field, width)
 
 
 @dataclass(frozen=True)
@@ -22,19 +55,20 @@ class GuardRing:
     port: str = "SUB"
     kit: str = KIT
 
+    ports = ("SUB",)
+
     def __post_init__(self):
         check.kit("GuardRing", self.kit)
         check.choice("GuardRing", "kind", self.kind, ("ptap",))
         if not isinstance(self.box, (tuple, list)) or len(self.box) != 4:
             raise check.RecordError("GuardRing", "box", self.box, "four numbers (x0, y0, x1, y1) in um")
         for value in self.box:
-            check.number("GuardRing", "box", value, -SIDE_MAX, SIDE_MAX)
+            check.number("GuardRing", "box", value, -COORDINATE_MAX, COORDINATE_MAX)
             check.on_grid("GuardRing", "box", value)
         x0, y0, x1, y1 = self.box
-        check.number("GuardRing", "box width", x1 - x0, SIDE_MIN, SIDE_MAX)
-        check.number("GuardRing", "box height", y1 - y0, SIDE_MIN, SIDE_MAX)
-        check.number("GuardRing", "width", self.width, WIDTH_MIN, WIDTH_MAX)
-        check.on_grid("GuardRing", "width", self.width)
+        check.number("GuardRing", "box width", x1 - x0, SIDE_MIN, SIDE_MAX, why=LARGEST)
+        check.number("GuardRing", "box height", y1 - y0, SIDE_MIN, SIDE_MAX, why=LARGEST)
+        check_ring_width("GuardRing", self.width, "width")
         check.name("GuardRing", "port", self.port)
 
     @property
@@ -45,34 +79,64 @@ class GuardRing:
     def outer(self):
         return self.inner.enlarged(um(self.width), um(self.width))
 
-    def draw(self, layout, cell):
+    def schematic(self):
+        return []
+
+    def draw(self, layout, name):
+        """The ring alone, as a cell of its own."""
+        cell = layout.create_cell(name)
+        self.paint(layout, cell)
+        return cell
+
+    def paint(self, layout, cell):
+        """Draws the ring, its outline and its port into cell."""
         inner, outer = self.inner, self.outer
         ring = db.Region(outer) - db.Region(inner)
-        implant = um(RULES["pSD.c1"])
+        implant = um(rule("pSD.c1"))
         cell.shapes(layer(layout, "Activ")).insert(ring)
         cell.shapes(layer(layout, "Metal1")).insert(ring)
         cell.shapes(layer(layout, "pSD")).insert(
             db.Region(outer.enlarged(implant, implant)) - db.Region(inner.enlarged(-implant, -implant))
         )
+        cell.shapes(layer(layout, "prBoundary")).insert(outer)
 
-        # contacts, the side columns kept a contact space clear of the rows
-        size, space, enclosure = um(RULES["Cnt.a"]), um(RULES["Cnt.b"]), um(RULES["Cnt.c"])
-        joint = space - enclosure
-        rows = [
-            db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-            db.Box(outer.left, inner.top, outer.right, outer.top),
-        ]
-        columns = [
-            db.Box(outer.left, inner.bottom, inner.left, inner.top),
-            db.Box(inner.right, inner.bottom, outer.right, inner.top),
+        # the columns stop a large-array space short of the rows' contacts
+        size, along, across = um(rule("Cnt.a")), um(rule("Cnt.b")), um(rule("Cnt.b1"))
+        edge, seam = um(rule("Cnt.c")), outer_margin()
+        end = across - edge
+        sides = [
+            (db.Box(outer.left, outer.bottom, outer.right, inner.bottom), along, across, (seam, seam, seam, edge)),
+            (db.Box(outer.left, inner.top, outer.right, outer.top), along, across, (seam, edge, seam, seam)),
+            (db.Box(outer.left, inner.bottom, inner.left, inner.top), across, along, (seam, end, edge, end)),
+            (db.Box(inner.right, inner.bottom, outer.right, inner.top), across, along, (edge, end, seam, end)),
         ]
         contacts = cell.shapes(layer(layout, "Cont"))
-        for side in rows:
-            for cut in cut_array(side, size, space, enclosure, enclosure):
-                contacts.insert(cut)
-        for side in columns:
-            for cut in cut_array(side, size, space, enclosure, joint):
+        for box, space_x, space_y, margins in sides:
+            for cut in cut_array(box, size, space_x, space_y, margins):
                 contacts.insert(cut)
 
-        pin(cell, layout, "Metal1", self.port, columns[0])
+        pin(cell, layout, "Metal1", self.port, sides[2][0])
         return outer
+
+
+def surround(layout, cell, rows, ring_width):
+    """Draws the guard ring around rows, and pSD between them and the ring, clear of each device's inside."""
+    inside = db.Box()
+    holes = db.Region()
+    for row in rows:
+        inside += row.bbox
+        holes += row.holes
+    gap = um(RING_GAP)
+    inner = inside.enlarged(gap, gap)
+    ring = GuardRing(box=tuple(v * DBU for v in (inner.left, inner.bottom, inner.right, inner.top)), width=ring_width)
+    ring.paint(layout, cell)
+    cell.shapes(layer(layout, "pSD")).insert(db.Region(inner) - holes)
+    return ring
+
+
+def outline(cell, layout):
+    """The abutment outline of a drawn primitive: the box of its prBoundary shapes."""
+    region = db.Region(cell.begin_shapes_rec(layer(layout, "prBoundary")))
+    if region.is_empty():
+        raise ValueError(f"{cell.name} has no outline on prBoundary")
+    return region.bbox()

@@ -1,7 +1,15 @@
-"""The one process kit gamlay draws for, its layers and the design rules the drawings use."""
+"""The one process kit gamlay draws for, and the layers and design rules of its own technology files.
 
+Layer numbers come from the kit's KLayout layer table and rule values from the rule file that the kit's
+DRC deck reads, both loaded once on first use. A name that either file lacks stops the drawing, so a kit
+update can't leave a stale number here.
+"""
+
+import json
 import os
 import sys
+import xml.etree.ElementTree as ElementTree
+from functools import cache
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -9,33 +17,18 @@ KIT = "ihp-sg13g2"
 GRID = 0.005
 DBU = 0.001
 
-LAYERS = {
-    "Activ": (1, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "TRANS": (26, 0),
-    "EmWind": (33, 0),
-    "TEXT": (63, 0),
-    "EmWiHV": (156, 0),
-}
+LAYER_TABLE = "libs.tech/klayout/tech/sg13g2.lyp"
+RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
-# rules from the kit's layout rules, in um
-RULES = {
-    "Cnt.a": 0.16,
-    "Cnt.b": 0.18,
-    "Cnt.c": 0.07,
-    "V1.a": 0.19,
-    "V1.b": 0.22,
-    "V1.c1": 0.05,
-    "pSD.c1": 0.03,
-}
+# our layer names and the kit's purpose for each; a bare name is the drawing purpose
+LAYER_NAMES = (
+    "Activ", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Metal2", "Metal2.pin", "Metal2.text",
+    "pSD", "Via1", "TRANS", "EmWind", "TEXT", "EmWiHV", "prBoundary",
+)
+
+RULE_NAMES = (
+    "Cnt.a", "Cnt.b", "Cnt.b1", "Cnt.c", "V1.a", "V1.b", "V1.c", "V1.c1", "pSD.c1",
+)
 
 
 class KitError(RuntimeError):
@@ -50,6 +43,63 @@ def pdk_root():
     if not path.is_dir():
         raise KitError(f"{path} does not exist")
     return path
+
+
+def read_layer_table(path):
+    """Every layer of a KLayout layer table, as {'Activ.drawing': (1, 0), ...}."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise KitError(f"{path}: {error}") from None
+    table = {}
+    for entry in root.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name or not source:
+            continue
+        number, _, datatype = source.partition("/")
+        try:
+            table[name] = (int(number), int(datatype.split("@")[0]))
+        except ValueError:
+            raise KitError(f"{path}: layer {name} has the source {source!r}") from None
+    return table
+
+
+def read_rules(path):
+    """The kit's rule values as {'Cnt.a': 0.16, ...}, from the DRC deck's rule file."""
+    try:
+        values = json.loads(Path(path).read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: no drc_rules table ({error})") from None
+    return {key.replace("_", ".", 1): value for key, value in values.items()}
+
+
+def drawing(name):
+    return name if "." in name else name + ".drawing"
+
+
+@cache
+def layers():
+    path = pdk_root() / LAYER_TABLE
+    table = read_layer_table(path)
+    missing = [drawing(name) for name in LAYER_NAMES if drawing(name) not in table]
+    if missing:
+        raise KitError(f"{path} has no layer {', '.join(missing)}")
+    return {name: table[drawing(name)] for name in LAYER_NAMES}
+
+
+@cache
+def rules():
+    path = pdk_root() / RULE_FILE
+    table = read_rules(path)
+    for name in RULE_NAMES:
+        value = table.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise KitError(f"{path}: rule {name} is {value!r}, not a positive number")
+    return {name: float(table[name]) for name in RULE_NAMES}
+
+
+def rule(name):
+    return rules()[name]
 
 
 _library = None

@@ -19,11 +19,16 @@ def kit(record, value):
     return value
 
 
-def number(record, field, value, low, high, unit="um"):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise RecordError(record, field, value, f"a number from {low} to {high} {unit}")
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def number(record, field, value, low, high, unit="um", why=""):
+    reason = f", {why}" if why else ""
+    if not is_number(value):
+        raise RecordError(record, field, value, f"a number from {low} to {high} {unit}{reason}")
     if not low <= value <= high:
-        raise RecordError(record, field, value, f"{low} to {high} {unit}")
+        raise RecordError(record, field, value, f"{low} to {high} {unit}{reason}")
     return float(value)
 
 

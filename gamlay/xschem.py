@@ -1,4 +1,4 @@
-"""xschem views of a primitive: a symbol with the cell's ports and a schematic of the kit's device symbols."""
+"""xschem views of a primitive: a symbol with the cell's ports, and a schematic of kit symbols or of our own."""
 
 import re
 from dataclasses import dataclass
@@ -11,12 +11,20 @@ PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{[^}]*\bname=(\w+)")
 
 @dataclass(frozen=True)
 class Device:
-    """One instance of a kit symbol in a schematic, with the net on each of its pins."""
+    """One symbol instance in a schematic, with the net on each of its pins.
+
+    A kit symbol's pin positions are read from the kit. One of our own cell symbols gives its ports
+    in order, and the pins sit where symbol() draws them.
+    """
 
     name: str
     symbol: str
     params: dict
     nets: dict
+    ports: tuple = None
+
+    def pins(self):
+        return own_symbol_pins(self.ports) if self.ports else kit_symbol_pins(self.symbol)
 
 
 def kit_symbol_pins(symbol):
@@ -37,8 +45,17 @@ def number(value):
     return f"{value:g}"
 
 
+def half_height(ports):
+    return 10 * (len(ports) + 1)
+
+
+def own_symbol_pins(ports):
+    half = half_height(ports)
+    return {port: (-60, -half + 20 * (i + 1)) for i, port in enumerate(ports)}
+
+
 def symbol(name, ports):
-    half = 10 * (len(ports) + 1)
+    half = half_height(ports)
     lines = [
         HEADER.rstrip("\n"),
         'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
@@ -49,8 +66,7 @@ def symbol(name, ports):
         f"T {{@symname}} -35 {-half - 25} 0 0 0.25 0.25 {{}}",
         f"T {{@name}} -35 {half + 5} 0 0 0.25 0.25 {{}}",
     ]
-    for i, port in enumerate(ports):
-        y = -half + 20 * (i + 1)
+    for port, (_, y) in own_symbol_pins(ports).items():
         lines += [
             f"B 5 -62.5 {y - 2.5} -57.5 {y + 2.5} {{name={port} dir=inout}}",
             f"L 4 -60 {y} -40 {y} {{}}",
@@ -66,9 +82,9 @@ def schematic(ports, devices):
     label = 0
     for i, device in enumerate(devices):
         x, y = 200 * (i % 8), 200 * (i // 8)
-        params = "\n".join(f"{key}={value}" for key, value in device.params.items())
-        lines.append(f"C {{{device.symbol}}} {x} {y} 0 0 {{name={device.name}\n{params}}}")
-        for pin, (px, py) in kit_symbol_pins(device.symbol).items():
+        fields = "\n".join([f"name={device.name}"] + [f"{key}={value}" for key, value in device.params.items()])
+        lines.append(f"C {{{device.symbol}}} {x} {y} 0 0 {{{fields}}}")
+        for pin, (px, py) in device.pins().items():
             label += 1
             net = device.nets[pin]
             lines.append(f"C {{devices/lab_pin.sym}} {number(x + px)} {number(y + py)} 0 0 {{name=l{label} lab={net}}}")

@@ -1,14 +1,21 @@
+import tomllib
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
+from gamlay.abutment import AbutmentTile
 from gamlay.build import write_gds
 from gamlay.cascode import CascodeCore
-from gamlay.cells import PRIMITIVES
-from gamlay.geometry import layer
-from gamlay.guard_ring import GuardRing
-from gamlay.kit import DBU
+from gamlay.cells import CELLS, EDGES, PRIMITIVES, TILE
+from gamlay.geometry import STEP, cut_array, layer, spread, um
+from gamlay.guard_ring import GuardRing, outer_margin, outline
+from gamlay.kit import DBU, rule
 from gamlay.npn import NpnArray
 from gamlay.readback import npn_devices
+
+ROOT = Path(__file__).resolve().parent.parent
+RINGED = {name: record for name, record in {**PRIMITIVES, **EDGES}.items()}
 
 ARRAYS = [
     NpnArray(nx=1),
@@ -16,7 +23,7 @@ ARRAYS = [
     NpnArray(nx=4, count=2, pitch=20.0),
     NpnArray(variant="npn13G2v", nx=1, emitter_length=1.0),
     NpnArray(variant="npn13G2v", nx=8, emitter_length=5.0, count=2),
-] + [record for record in PRIMITIVES.values() if isinstance(record, NpnArray)]
+] + [record for record in RINGED.values() if isinstance(record, NpnArray)]
 
 
 def drawn(record, tmp_path, name="dut"):
@@ -120,12 +127,29 @@ def test_cascode_core_schematic_nets():
     assert nets["QCB1"] == nets["QCB2"] == {"C": "C", "B": "BCB", "E": "MID", "S": "SUB"}
 
 
-def test_guard_ring_has_contacts_on_every_side(tmp_path):
-    ring = GuardRing(box=(0.0, 0.0, 6.0, 4.0), width=0.5)
+def fresh_layout():
     layout = db.Layout()
     layout.dbu = DBU
-    cell = layout.create_cell("ring")
-    ring.draw(layout, cell)
+    return layout
+
+
+@pytest.fixture(scope="module")
+def cells():
+    """Every cell of gamlay/cells.py, each drawn once into a layout of its own."""
+    drawn = {}
+    for name, record in CELLS.items():
+        layout = fresh_layout()
+        drawn[name] = (layout, record.draw(layout, name))
+    return drawn
+
+
+def own(cell, layout, name):
+    return db.Region(cell.shapes(layer(layout, name)))
+
+
+def test_guard_ring_has_contacts_on_every_side():
+    layout = fresh_layout()
+    cell = GuardRing(box=(0.0, 0.0, 6.0, 4.0), width=0.5).draw(layout, "ring")
     contacts = [s.box for s in cell.shapes(layer(layout, "Cont")).each()]
     assert any(c.top <= 0 for c in contacts)
     assert any(c.bottom >= 4000 for c in contacts)
@@ -133,6 +157,135 @@ def test_guard_ring_has_contacts_on_every_side(tmp_path):
     assert any(c.left >= 6000 and 0 < c.bottom < 4000 for c in contacts)
     inner = db.Box(0, 0, 6000, 4000)
     assert not any(inner.overlaps(c) for c in contacts)
+
+
+@pytest.mark.parametrize("width, across", [(0.33, 1), (0.68, 1), (0.69, 2), (2.0, 5)])
+def test_contact_rows_across_a_ring_side(width, across):
+    layout = fresh_layout()
+    cell = GuardRing(box=(0.0, 0.0, 20.0, 20.0), width=width).draw(layout, "ring")
+    bottom = {s.box.bottom for s in cell.shapes(layer(layout, "Cont")).each() if s.box.top <= 0}
+    assert len(bottom) == across
+
+
+@pytest.mark.parametrize("name", RINGED)
+def test_the_ring_is_one_net_under_the_sub_label(cells, name):
+    # stands in for LVS where signoff has no device to compare (a ring alone)
+    layout, cell = cells[name]
+    activ = own(cell, layout, "Activ").merged()
+    assert activ.count() == 1
+    assert activ.bbox() == outline(cell, layout)
+    metal = own(cell, layout, "Metal1").merged().interacting(activ)
+    assert metal.count() == 1
+    contacts = own(cell, layout, "Cont")
+    assert not contacts.is_empty()
+    assert (contacts - activ).is_empty() and (contacts - metal).is_empty()
+    labels = [s.text for s in cell.shapes(layer(layout, "Metal1.pin")).each() if s.is_text() and s.text.string == "SUB"]
+    assert len(labels) == 1
+    assert metal.interacting(db.Region(db.Box(labels[0].trans.disp, labels[0].trans.disp).enlarged(1, 1))).count() == 1
+
+
+@pytest.mark.parametrize("name", RINGED)
+def test_ring_contacts_keep_half_the_array_space_from_the_outline(cells, name):
+    layout, cell = cells[name]
+    inside = outline(cell, layout).enlarged(-outer_margin(), -outer_margin())
+    contacts = own(cell, layout, "Cont")
+    assert (contacts - db.Region(inside)).is_empty()
+
+
+@pytest.mark.parametrize("name", RINGED)
+def test_the_outline_is_the_ring_and_the_implant_hangs_over_it(cells, name):
+    layout, cell = cells[name]
+    box = outline(cell, layout)
+    implant = um(rule("pSD.c1"))
+    assert cell.bbox() == box.enlarged(implant, implant)
+
+
+def test_a_cell_without_outline_is_refused():
+    layout = fresh_layout()
+    with pytest.raises(ValueError, match="outline"):
+        outline(layout.create_cell("bare"), layout)
+
+
+@pytest.mark.parametrize("nx", range(1, 11))
+def test_cascode_collector_bar_holds_vias(nx):
+    layout = fresh_layout()
+    cell = CascodeCore(nx=nx).draw(layout, "core")
+    vias = own(cell, layout, "Via1")
+    assert vias.count() >= 1
+    assert not (vias & own(cell, layout, "Metal2")).is_empty()
+
+
+def test_spread_fits_exactly_at_the_least_room():
+    assert spread(0, 160, 160, 180) == [0]
+    assert spread(0, 155, 160, 180) == []
+    assert spread(0, 500, 160, 180) == [0, 340]
+
+
+def test_spread_keeps_both_margins_when_the_slack_is_odd():
+    starts = spread(0, 505, 160, 180)
+    assert starts == [0, 340] or starts == [5, 345]
+    assert starts[0] >= 0 and starts[-1] + 160 <= 505
+    assert all(x % STEP == 0 for x in starts)
+
+
+def test_cut_array_uses_each_margin():
+    box = db.Box(0, 0, 1000, 500)
+    cuts = cut_array(box, 160, 180, 200, (100, 70, 100, 70))
+    assert cuts
+    assert min(c.left for c in cuts) >= 100 and max(c.right for c in cuts) <= 900
+    assert min(c.bottom for c in cuts) >= 70 and max(c.top for c in cuts) <= 430
+    assert len({c.bottom for c in cuts}) == 1
+
+
+def test_the_tile_holds_every_ordered_pair_both_ways():
+    tile = CELLS[TILE]
+    names = [name for name, _ in tile.cells]
+    assert names == list(PRIMITIVES)
+    pairs = [(direction, a, b) for direction, (a, _), (b, _) in tile.pairs()]
+    assert len(pairs) == 2 * len(names) ** 2
+    assert len(set(pairs)) == len(pairs)
+    assert {direction for direction, _, _ in pairs} == {"right", "above"}
+
+
+def test_the_tile_schematic_joins_only_the_substrate():
+    devices = CELLS[TILE].schematic()
+    assert len(devices) == 4 * len(PRIMITIVES) ** 2
+    nets = [net for device in devices for port, net in device.nets.items() if port != "SUB"]
+    assert len(nets) == len(set(nets))
+    assert {device.nets["SUB"] for device in devices} == {"SUB"}
+
+
+def test_the_rings_of_each_abutted_pair_merge(cells):
+    layout, top = cells[TILE]
+    activ = db.Region(top.begin_shapes_rec(layer(layout, "Activ"))).merged()
+    metal = db.Region(top.begin_shapes_rec(layer(layout, "Metal1"))).merged()
+    boxes = {}
+    for instance in top.each_inst():
+        box = outline(instance.cell, layout).transformed(instance.trans)
+        boxes.setdefault(instance.cell.name, []).append(box)
+    outlines = sorted(box for found in boxes.values() for box in found)
+    assert len(outlines) == 2 * len(CELLS[TILE].pairs())
+    for box in outlines:
+        # the neighbour touching this outline shares its ring: one Activ and one Metal1 piece spans both
+        touching = [other for other in outlines if other != box and other.touches(box)]
+        assert len(touching) == 1
+        corner = db.Region(db.Box(box.left, box.bottom, box.left + 10, box.bottom + 10))
+        far = touching[0]
+        other_corner = db.Region(db.Box(far.left, far.bottom, far.left + 10, far.bottom + 10))
+        for region in (activ, metal):
+            piece = region.interacting(corner)
+            assert piece.count() == 1
+            assert not (piece & other_corner).is_empty()
+
+
+def test_a_tile_cell_without_a_substrate_port_is_refused():
+    with pytest.raises(ValueError, match="SUB"):
+        AbutmentTile((("odd", type("Odd", (), {"ports": ("A",)})()),))
+
+
+def test_signoff_lists_exactly_the_cells():
+    config = tomllib.loads((ROOT / "signoff" / "prims.toml").read_text())
+    assert config["library"]["cells"] == list(CELLS)
 
 
 def test_a_footprint_unlike_the_pcell_stops_the_drawing(tmp_path, monkeypatch):

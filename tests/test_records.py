@@ -36,24 +36,36 @@ def test_guard_ring_refuses_a_box_of_other_shape(box):
     refused(lambda: GuardRing(box=box), "box")
 
 
-@pytest.mark.parametrize("value", [math.nan, math.inf, "1", True, 0.0025, 2000.005])
+@pytest.mark.parametrize("value", [math.nan, math.inf, "1", True, 0.0025, 2000.005, -2000.005])
 def test_guard_ring_refuses_bad_box_values(value):
     refused(lambda: GuardRing(box=(value, 0, 10, 10)), "box")
 
 
-def test_guard_ring_box_side_limit():
+def test_guard_ring_box_side_limits():
     GuardRing(box=(0, 0, 1.0, 1.0))
+    GuardRing(box=(-2000, -2000, -1400, -1400))
+    GuardRing(box=(0, 0, 600, 600))
     refused(lambda: GuardRing(box=(0, 0, 0.995, 5)), "box width")
     refused(lambda: GuardRing(box=(0, 0, 5, 0.995)), "box height")
     refused(lambda: GuardRing(box=(5, 0, 0, 5)), "box width")
+    error = refused(lambda: GuardRing(box=(0, 0, 600.005, 5)), "box width")
+    assert "edge cell" in str(error)
+    refused(lambda: GuardRing(box=(0, 0, 5, 600.005)), "box height")
 
 
 def test_guard_ring_width_limits():
-    GuardRing(width=0.3)
-    GuardRing(width=10.0)
-    refused(lambda: GuardRing(width=0.295), "width")
-    refused(lambda: GuardRing(width=10.005), "width")
+    GuardRing(width=0.33)
+    GuardRing(width=2.0)
+    narrow = refused(lambda: GuardRing(width=0.325), "width")
+    assert "0.33 to 2.0 um" in str(narrow) and "Cnt.b1" in str(narrow)
+    wide = refused(lambda: GuardRing(width=2.005), "width")
+    assert "edge cell" in str(wide)
     refused(lambda: GuardRing(width=0.502), "width")
+
+
+@pytest.mark.parametrize("width", [math.nan, "0.5", None, True])
+def test_guard_ring_refuses_a_width_that_is_no_number(width):
+    refused(lambda: GuardRing(width=width), "width")
 
 
 @pytest.mark.parametrize("port", ["", "1SUB", "S UB", "sub!", 3])
@@ -106,15 +118,24 @@ def test_npn_array_pitch_limits():
     width = NpnArray(nx=8).footprint[0]
     assert NpnArray(nx=8).pitch == width
     NpnArray(nx=8, pitch=width)
+    NpnArray(nx=8, count=16, pitch=30.0)
     refused(lambda: NpnArray(nx=8, pitch=width - 0.005), "pitch")
-    refused(lambda: NpnArray(nx=8, pitch=200.005), "pitch")
+    error = refused(lambda: NpnArray(nx=8, pitch=30.005), "pitch")
+    assert "edge cell" in str(error)
     refused(lambda: NpnArray(nx=8, pitch=width + 0.002), "pitch")
 
 
+def test_the_widest_device_fits_the_widest_pitch():
+    NpnArray(nx=10, pitch=30.0)
+    NpnArray(variant="npn13G2v", nx=8, emitter_length=5.0, pitch=30.0)
+
+
 def test_npn_array_ring_width_limits():
-    NpnArray(ring_width=0.3)
-    refused(lambda: NpnArray(ring_width=0.295), "ring_width")
-    refused(lambda: NpnArray(ring_width=10.005), "ring_width")
+    NpnArray(ring_width=0.33)
+    NpnArray(ring_width=2.0)
+    refused(lambda: NpnArray(ring_width=0.325), "ring_width")
+    refused(lambda: NpnArray(ring_width=0.3), "ring_width")
+    refused(lambda: NpnArray(ring_width=2.005), "ring_width")
 
 
 # cascode core
@@ -138,5 +159,7 @@ def test_cascode_core_count_limits(count):
 
 
 def test_cascode_core_ring_width_limits():
-    CascodeCore(ring_width=0.3)
-    refused(lambda: CascodeCore(ring_width=0.295), "ring_width")
+    CascodeCore(ring_width=0.33)
+    CascodeCore(ring_width=2.0)
+    refused(lambda: CascodeCore(ring_width=0.325), "ring_width")
+    refused(lambda: CascodeCore(ring_width=2.005), "ring_width")

@@ -1,0 +1,72 @@
+"""A row of one kit PCell, placed side by side at a pitch and strapped in parallel on the PCell's own pin shapes."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from gamlay.geometry import layer, um
+from gamlay.kit import DBU, KitError, pcell_library
+
+
+@dataclass
+class Row:
+    bbox: db.Box
+    holes: db.Region
+    straps: dict
+    metals: dict
+
+
+def pcell_pins(layout, pcell):
+    """The pin box of C, B and E in a placed PCell: the one pin shape under each of the PCell's pin texts."""
+    pins = {}
+    for shape in pcell.shapes(layer(layout, "TEXT")).each():
+        if not (shape.is_text() and shape.text.string in ("C", "B", "E")):
+            continue
+        terminal = shape.text.string
+        point = db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)
+        found = [
+            (metal, pin_shape.box)
+            for metal in ("Metal1", "Metal2")
+            for pin_shape in pcell.shapes(layer(layout, metal + ".pin")).each()
+            if pin_shape.is_box() and pin_shape.box.contains(point)
+        ]
+        if len(found) != 1:
+            raise KitError(f"{pcell.name}: {len(found)} pin shapes under the text {terminal}, expected 1")
+        pins[terminal] = found[0]
+    if sorted(pins) != ["B", "C", "E"]:
+        raise KitError(f"{pcell.name}: pin texts found for {sorted(pins)}, expected B, C and E")
+    return pins
+
+
+def place_row(layout, cell, array, origin):
+    """Places array.count PCells with their outline's lower left at origin and straps them in parallel."""
+    pcell = layout.create_cell(array.spec.pcell, pcell_library().name(), array.pcell_params())
+    if pcell is None:
+        raise KitError(f"PCell {array.spec.pcell} could not be made")
+    outline = pcell.bbox()
+    expected = tuple(um(v) for v in array.footprint)
+    if (outline.width(), outline.height()) != expected:
+        raise KitError(f"{array.spec.pcell} outline {outline.width() * DBU} by {outline.height() * DBU} um, expected {array.footprint}")
+
+    pitch = um(array.pitch)
+    pins = pcell_pins(layout, pcell)
+    implant = db.Region(pcell.begin_shapes_rec(layer(layout, "pSD")))
+    hole = db.Region(outline) - implant
+
+    holes = db.Region()
+    for i in range(array.count):
+        move = db.Trans(origin.x - outline.left + i * pitch, origin.y - outline.bottom)
+        cell.insert(db.CellInstArray(pcell.cell_index(), move))
+        holes += hole.transformed(move)
+
+    straps, metals = {}, {}
+    first = db.Trans(origin.x - outline.left, origin.y - outline.bottom)
+    last = db.Trans(origin.x - outline.left + (array.count - 1) * pitch, origin.y - outline.bottom)
+    for terminal, (metal, box) in pins.items():
+        strap = first * box + last * box
+        cell.shapes(layer(layout, metal)).insert(strap)
+        straps[terminal] = strap
+        metals[terminal] = metal
+    width = outline.width() + (array.count - 1) * pitch
+    bbox = db.Box(origin.x, origin.y, origin.x + width, origin.y + outline.height())
+    return Row(bbox, holes, straps, metals)
