@@ -7,7 +7,9 @@ update can't leave a stale number here.
 
 import json
 import os
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from functools import cache
 from pathlib import Path
@@ -115,7 +117,15 @@ def pcell_library():
         for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
             if str(folder) not in sys.path:
                 sys.path.append(str(folder))
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        # The library writes each PCell module to NAME_pre.py in the temp folder and removes it again,
+        # so two builds that load it at once (signoff's faults) collide. It gets a folder of its own.
+        private = tempfile.mkdtemp(prefix="gamlay-pcells-")
+        shared, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
+            shutil.rmtree(private, ignore_errors=True)
 
         _library = db.Library.library_by_name("SG13_dev")
         if _library is None:

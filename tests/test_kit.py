@@ -1,10 +1,15 @@
 import json
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from gamlay import kit
 from gamlay.kit import KitError
 
+ROOT = Path(__file__).resolve().parent.parent
 LAYER_TABLE = """<?xml version="1.0" encoding="utf-8"?>
 <layer-properties>
 {entries}
@@ -124,3 +129,16 @@ def test_a_missing_kit_is_refused(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(KitError, match="not set"):
         kit.pdk_root()
+
+
+def test_the_pcell_library_loads_in_a_temp_folder_of_its_own(tmp_path):
+    # the kit writes NAME_pre.py into the temp folder; a folder of that name there makes a shared load fail
+    (tmp_path / "bondpad_code_pre.py").mkdir()
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    result = subprocess.run(
+        [sys.executable, "-c", "from gamlay.kit import pcell_library; print(pcell_library().name())"],
+        env=environment, capture_output=True, text=True, cwd=ROOT,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "SG13_dev" in result.stdout
+    assert [path.name for path in tmp_path.iterdir()] == ["bondpad_code_pre.py"]

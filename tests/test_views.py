@@ -60,3 +60,19 @@ def test_ngspice_fails_on_a_broken_deck(tmp_path, control):
 def test_ngspice_passes_a_sound_deck(tmp_path):
     output = run("* sound\nV1 a 0 dc 1\nR1 a 0 1k\n.control\nop\nprint i(v1)\n.endc\n.end\n", tmp_path)
     assert "i(v1) = -1.00000e-03" in output
+
+
+def test_own_symbol_pins_sit_where_the_symbol_draws_them():
+    ports = ("C", "B", "E", "SUB")
+    drawn = {name: (float(x1) + 2.5, float(y1) + 2.5) for x1, y1, name in re.findall(
+        r"^B 5 (\S+) (\S+) \S+ \S+ \{name=(\w+) dir=inout\}$", xschem.symbol("cell", ports), re.M)}
+    assert drawn == {port: (float(x), float(y)) for port, (x, y) in xschem.own_symbol_pins(ports).items()}
+
+
+def test_a_schematic_of_own_symbols_labels_their_pins():
+    device = xschem.Device("x1a", "npn_array.sym", {}, {"C": "n1", "B": "n2", "E": "n3", "SUB": "SUB"},
+                           ports=("C", "B", "E", "SUB"))
+    text = xschem.schematic(("SUB",), [device])
+    assert "C {npn_array.sym} 0 0 0 0 {name=x1a}" in text
+    labels = {(float(x), float(y)): net for x, y, net in LABEL.findall(text)}
+    assert labels == {(-60.0, -30.0): "n1", (-60.0, -10.0): "n2", (-60.0, 10.0): "n3", (-60.0, 30.0): "SUB"}
