@@ -20,7 +20,9 @@ XSCHEM_TCL := set undo_type memory
 .PHONY: all prims benches update-benches update-digests signoff test clean
 .DELETE_ON_ERROR:
 
-# PRIMS, the cells of gamlay/cells.py; make reads this file again once it is written
+all: prims benches
+
+# PRIMS, the cells of gamlay/cells.py, which make reads again once this file is written
 ifeq ($(filter clean,$(MAKECMDGOALS)),)
 include build/cells.mk
 endif
@@ -28,8 +30,6 @@ endif
 build/cells.mk: gamlay/cells.py $(VENV)/installed
 	@mkdir -p $(@D)
 	cells=$$($(PYTHON) -m gamlay.cells) && echo "PRIMS := $$cells" >$@
-
-all: prims benches
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)

@@ -2,7 +2,8 @@
 
 Each pair puts the second cell's outline against the first's, right of it with their bottoms aligned and
 above it with their left sides aligned, so the two guard rings merge. Pairs are spread on a grid with a gap
-between them, a row for each first cell. All rings tap the substrate, so the tile has one port, SUB, labelled on the first ring.
+between them, a row for each first cell and direction. All rings tap the substrate, so the tile has one
+port, SUB, labelled on the first ring.
 """
 
 from dataclasses import dataclass
@@ -55,29 +56,29 @@ class AbutmentTile:
 
         top = layout.create_cell(name)
         gap = um(GAP)
-        y = 0
-        for direction in ("right", "above"):
-            for first_name, _ in self.cells:
-                x = band = 0
-                first, first_box = drawn[first_name]
-                for second_name, _ in self.cells:
-                    second, second_box = drawn[second_name]
-                    if direction == "right":
-                        corner = (x + first_box.width(), y)
-                        width = first_box.width() + second_box.width()
-                        height = max(first_box.height(), second_box.height())
-                    else:
-                        corner = (x, y + first_box.height())
-                        width = max(first_box.width(), second_box.width())
-                        height = first_box.height() + second_box.height()
-                    place(top, first, first_box, (x, y))
-                    place(top, second, second_box, corner)
-                    x += width + gap
-                    band = max(band, height)
-                y += band + gap
+        x = y = band = 0
+        row = None
+        for direction, (first_name, _), (second_name, _) in self.pairs():
+            if row is not None and row != (direction, first_name):
+                x, y, band = 0, y + band + gap, 0
+            row = (direction, first_name)
+            first, first_box = drawn[first_name]
+            second, second_box = drawn[second_name]
+            if direction == "right":
+                corner = (x + first_box.width(), y)
+                width = first_box.width() + second_box.width()
+                height = max(first_box.height(), second_box.height())
+            else:
+                corner = (x, y + first_box.height())
+                width = max(first_box.width(), second_box.width())
+                height = first_box.height() + second_box.height()
+            place(top, first, first_box, (x, y))
+            place(top, second, second_box, corner)
+            x += width + gap
+            band = max(band, height)
 
         # the port on a strip of the first ring's left side, which every ring has at least this wide
-        first_box = drawn[self.pairs()[0][1][0]][1]
+        _, first_box = drawn[self.cells[0][0]]
         strip = db.Box(0, 0, um(width_min()), first_box.height())
         top.shapes(layer(layout, "Metal1")).insert(strip)
         pin(top, layout, "Metal1", "SUB", strip)

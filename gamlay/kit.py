@@ -22,7 +22,7 @@ DBU = 0.001
 LAYER_TABLE = "libs.tech/klayout/tech/sg13g2.lyp"
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
-# our layer names and the kit's purpose for each; a bare name is the drawing purpose
+# our layer names, where a bare name is the kit's drawing purpose
 LAYER_NAMES = (
     "Activ", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Metal2", "Metal2.pin", "Metal2.text",
     "pSD", "Via1", "TRANS", "EmWind", "TEXT", "EmWiHV", "prBoundary",

@@ -15,7 +15,7 @@ from gamlay.npn import NpnArray
 from gamlay.readback import npn_devices
 
 ROOT = Path(__file__).resolve().parent.parent
-RINGED = {name: record for name, record in {**PRIMITIVES, **EDGES}.items()}
+RINGED = {**PRIMITIVES, **EDGES}
 
 ARRAYS = [
     NpnArray(nx=1),
