@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from gamlay.geometry import layer, um
-from gamlay.kit import DBU, KitError, pcell_library
+from gamlay.kit import DBU, KitError, pcell_library, rule
 
 
 @dataclass
@@ -38,6 +38,34 @@ def pcell_pins(layout, pcell):
     return pins
 
 
+def via_endcaps(layout, pcell):
+    """Metal1 that gives each Via1 of a PCell the enclosure V1.c1 on two opposite sides.
+
+    The kit's npn13G2V draws the last via of each emitter strip 0.04 um from the strip's end at some
+    emitter lengths (3.0 um among them), which V1.c1 forbids. Such a strip is lengthened past the via.
+    """
+    metal = db.Region(pcell.begin_shapes_rec(layer(layout, "Metal1"))).merged()
+    need = um(rule("V1.c1"))
+    patches = db.Region()
+    for via in db.Region(pcell.begin_shapes_rec(layer(layout, "Via1"))).each():
+        box = via.bbox()
+        pieces = list(metal.covering(db.Region(box)).each())
+        if len(pieces) != 1:
+            raise KitError(f"{pcell.name}: {len(pieces)} Metal1 pieces around the via at {box}")
+        strip = pieces[0].bbox()
+        across = min(box.left - strip.left, strip.right - box.right)
+        along = min(box.bottom - strip.bottom, strip.top - box.top)
+        if across >= need or along >= need:
+            continue
+        if not pieces[0].is_box():
+            raise KitError(f"{pcell.name}: the via at {box} lacks V1.c1 in Metal1 that is no strip")
+        if strip.height() >= strip.width():
+            patches.insert(db.Box(strip.left, min(strip.bottom, box.bottom - need), strip.right, max(strip.top, box.top + need)))
+        else:
+            patches.insert(db.Box(min(strip.left, box.left - need), strip.bottom, max(strip.right, box.right + need), strip.top))
+    return patches
+
+
 def place_row(layout, cell, array, origin):
     """Places array.count PCells with their outline's lower left at origin and straps them in parallel."""
     pcell = layout.create_cell(array.spec.pcell, pcell_library().name(), array.pcell_params())
@@ -50,6 +78,7 @@ def place_row(layout, cell, array, origin):
 
     pitch = um(array.pitch)
     pins = pcell_pins(layout, pcell)
+    endcaps = via_endcaps(layout, pcell)
     implant = db.Region(pcell.begin_shapes_rec(layer(layout, "pSD")))
     hole = db.Region(outline) - implant
 
@@ -57,6 +86,7 @@ def place_row(layout, cell, array, origin):
     for i in range(array.count):
         move = db.Trans(origin.x - outline.left + i * pitch, origin.y - outline.bottom)
         cell.insert(db.CellInstArray(pcell.cell_index(), move))
+        cell.shapes(layer(layout, "Metal1")).insert(endcaps.transformed(move))
         holes += hole.transformed(move)
 
     straps, metals = {}, {}

@@ -297,3 +297,39 @@ def test_a_footprint_unlike_the_pcell_stops_the_drawing(tmp_path, monkeypatch):
     monkeypatch.setitem(npn.VARIANTS, "npn13G2", replace(npn.VARIANTS["npn13G2"], width_per_emitter=1.80))
     with pytest.raises(KitError, match="outline"):
         drawn(NpnArray(nx=2), tmp_path)
+
+
+def short_via_enclosures(layout, cell):
+    """Via1 of the flattened cell that lack V1.c1 of Metal1 on both sides of either axis."""
+    metal = db.Region(cell.begin_shapes_rec(layer(layout, "Metal1"))).merged()
+    need = um(rule("V1.c1"))
+    short = []
+    for via in db.Region(cell.begin_shapes_rec(layer(layout, "Via1"))).each():
+        box = via.bbox()
+        across = db.Region(box.enlarged(need, 0)) - metal
+        along = db.Region(box.enlarged(0, need)) - metal
+        if not across.is_empty() and not along.is_empty():
+            short.append(box)
+    return short
+
+
+@pytest.mark.parametrize("length", [1.35, 2.18, 3.0, 4.64])
+def test_the_kit_pcell_lacks_the_via_endcap_at_some_lengths(length):
+    from gamlay.kit import pcell_library
+
+    layout = fresh_layout()
+    pcell = layout.create_cell("npn13G2V", pcell_library().name(), {"Nx": 2, "le": f"{length:.3f}u"})
+    assert short_via_enclosures(layout, pcell)
+
+
+@pytest.mark.parametrize("length", [1.0, 1.35, 2.0, 2.18, 3.0, 4.64, 5.0])
+def test_every_via_of_an_npn13g2v_array_keeps_its_endcap(length):
+    layout = fresh_layout()
+    cell = NpnArray(variant="npn13G2v", nx=2, emitter_length=length, count=2).draw(layout, "dut")
+    assert short_via_enclosures(layout, cell) == []
+
+
+@pytest.mark.parametrize("name", RINGED)
+def test_every_via_of_every_cell_keeps_its_endcap(cells, name):
+    layout, cell = cells[name]
+    assert short_via_enclosures(layout, cell) == []
