@@ -27,8 +27,15 @@ sign-off check and then `signoff/pending`.
 | npn_array | `NpnArray(variant="npn13G2", nx=8, count=2)` | two npn13G2 of eight emitters in parallel, in a p-tap ring |
 | npn_array_v | `NpnArray(variant="npn13G2v", nx=2, emitter_length=2.0, count=2)` | two npn13G2v of two 2 um emitters in parallel |
 | cascode_core | `CascodeCore(nx=8)` | a CE and a CB npn13G2 of eight emitters, stacked in one ring |
+| guard_ring | `GuardRing()` | a p-tap ring on its own |
 
-`gamlay/cells.py` lists them, and `doc/primitives.md` describes how they are drawn and what sign-off found.
+Two cells are abutted by placing their outlines (the ring's outer edge, drawn on prBoundary) edge to
+edge, and their rings then merge. `prims_abut` holds every ordered pair of these cells abutted both ways,
+and the edge cells draw every record's fields at their least and greatest values, so that sign-off judges
+each record's whole range. `gamlay/cells.py` is the one list of cells, and `doc/primitives.md` describes
+the records' ranges, how the cells are drawn and what sign-off found.
+
+    make update-digests   # after a drawing is changed on purpose: writes tests/cases/drawings.digest again
 
 ## Repository
 
