@@ -92,7 +92,8 @@ class NpnArray:
         check.integer("NpnArray", "count", self.count, 1, COUNT_MAX)
         width = self.footprint[0]
         pitch = width if self.pitch is None else self.pitch
-        check.number("NpnArray", "pitch", pitch, width, PITCH_MAX, why="the widest pitch that sign-off judges as an edge cell")
+        widest = "the widest pitch that sign-off judges as an edge cell"
+        check.number("NpnArray", "pitch", pitch, width, PITCH_MAX, why=widest)
         check.on_grid("NpnArray", "pitch", pitch)
         object.__setattr__(self, "pitch", float(pitch))
         check_ring_width("NpnArray", self.ring_width)

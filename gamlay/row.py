@@ -60,9 +60,11 @@ def via_endcaps(layout, pcell):
         if not pieces[0].is_box():
             raise KitError(f"{pcell.name}: the via at {box} lacks V1.c1 in Metal1 that is no strip")
         if strip.height() >= strip.width():
-            patches.insert(db.Box(strip.left, min(strip.bottom, box.bottom - need), strip.right, max(strip.top, box.top + need)))
+            bottom, top = min(strip.bottom, box.bottom - need), max(strip.top, box.top + need)
+            patches.insert(db.Box(strip.left, bottom, strip.right, top))
         else:
-            patches.insert(db.Box(min(strip.left, box.left - need), strip.bottom, max(strip.right, box.right + need), strip.top))
+            left, right = min(strip.left, box.left - need), max(strip.right, box.right + need)
+            patches.insert(db.Box(left, strip.bottom, right, strip.top))
     return patches
 
 
