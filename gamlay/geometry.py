@@ -11,10 +11,6 @@ def um(value):
     return int(round(value / DBU))
 
 
-def snap(value):
-    return int(round(value / STEP)) * STEP
-
-
 def layer(layout, name):
     number, datatype = layers()[name]
     return layout.layer(number, datatype)

@@ -131,7 +131,6 @@ def surround(layout, cell, rows, ring_width):
     ring = GuardRing(box=tuple(v * DBU for v in (inner.left, inner.bottom, inner.right, inner.top)), width=ring_width)
     ring.paint(layout, cell)
     cell.shapes(layer(layout, "pSD")).insert(db.Region(inner) - holes)
-    return ring
 
 
 def outline(cell, layout):
