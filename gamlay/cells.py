@@ -10,13 +10,18 @@ import sys
 from gamlay.abutment import AbutmentTile
 from gamlay.cascode import CascodeCore
 from gamlay.guard_ring import GuardRing
+from gamlay.mim import MimArray
 from gamlay.npn import NpnArray
+from gamlay.resistor import ResistorString
 
 PRIMITIVES = {
     "npn_array": NpnArray(variant="npn13G2", nx=8, count=2),
     "npn_array_v": NpnArray(variant="npn13G2v", nx=2, emitter_length=2.0, count=2),
     "cascode_core": CascodeCore(nx=8),
     "guard_ring": GuardRing(),
+    "rppd_string": ResistorString(kind="rppd", width=0.5, length=5.0, count=4, dummies=True),
+    "rsil_string": ResistorString(kind="rsil", width=2.0, length=4.0, count=2, connection="parallel"),
+    "cmim_array": MimArray(width=10.0, length=10.0, rows=2, columns=2),
 }
 
 EDGES = {
@@ -32,6 +37,19 @@ EDGES = {
     "cascode_core_max": CascodeCore(nx=10, count=16, ring_width=2.0),
     "guard_ring_min": GuardRing(box=(0.0, 0.0, 1.0, 1.0), width=0.33),
     "guard_ring_max": GuardRing(box=(0.0, 0.0, 600.0, 600.0), width=2.0),
+    "rppd_string_min": ResistorString(kind="rppd", width=0.5, length=0.5, ring_width=0.33),
+    "rppd_string_mid": ResistorString(kind="rppd", width=2.0, length=12.0, count=5, dummies=True, ring_width=1.0),
+    "rppd_string_max": ResistorString(
+        kind="rppd", width=10.0, length=50.0, count=16, connection="parallel", dummies=True, ring_width=2.0,
+    ),
+    "rsil_string_min": ResistorString(kind="rsil", width=0.5, length=0.5, connection="parallel", ring_width=0.33),
+    "rsil_string_mid": ResistorString(
+        kind="rsil", width=3.0, length=8.0, count=6, connection="parallel", dummies=True, ring_width=1.0,
+    ),
+    "rsil_string_max": ResistorString(kind="rsil", width=10.0, length=50.0, count=16, dummies=True, ring_width=2.0),
+    "cmim_array_min": MimArray(width=1.14, length=1.145, ring_width=0.33),
+    "cmim_array_mid": MimArray(width=5.0, length=12.0, rows=3, columns=5, ring_width=1.0),
+    "cmim_array_max": MimArray(width=30.0, length=30.0, rows=8, columns=8, ring_width=2.0),
 }
 
 TILE = "prims_abut"

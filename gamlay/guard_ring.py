@@ -119,6 +119,14 @@ class GuardRing:
         return outer
 
 
+def enclose(layout, cell, inside, ring_width, gap):
+    """Draws a guard ring gap clear of the box inside (database units); returns the ring's inner box."""
+    inner = inside.enlarged(gap, gap)
+    ring = GuardRing(box=tuple(v * DBU for v in (inner.left, inner.bottom, inner.right, inner.top)), width=ring_width)
+    ring.paint(layout, cell)
+    return inner
+
+
 def surround(layout, cell, rows, ring_width):
     """Draws the guard ring around rows, and pSD between them and the ring, clear of each device's inside."""
     inside = db.Box()
@@ -126,10 +134,7 @@ def surround(layout, cell, rows, ring_width):
     for row in rows:
         inside += row.bbox
         holes += row.holes
-    gap = um(RING_GAP)
-    inner = inside.enlarged(gap, gap)
-    ring = GuardRing(box=tuple(v * DBU for v in (inner.left, inner.bottom, inner.right, inner.top)), width=ring_width)
-    ring.paint(layout, cell)
+    inner = enclose(layout, cell, inside, ring_width, um(RING_GAP))
     cell.shapes(layer(layout, "pSD")).insert(db.Region(inner) - holes)
 
 

@@ -25,11 +25,14 @@ RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 # our layer names, where a bare name is the kit's drawing purpose
 LAYER_NAMES = (
     "Activ", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Metal2", "Metal2.pin", "Metal2.text",
-    "pSD", "Via1", "TRANS", "EmWind", "TEXT", "EmWiHV", "prBoundary",
+    "pSD", "Via1", "TRANS", "EmWind", "TEXT", "EmWiHV", "prBoundary", "GatPoly", "PolyRes", "RES",
+    "SalBlock", "EXTBlock", "MIM", "Vmim", "Metal5", "Metal5.pin", "Metal5.text", "TopMetal1",
+    "TopMetal1.pin", "TopMetal1.text",
 )
 
 RULE_NAMES = (
-    "Cnt.a", "Cnt.b", "Cnt.b1", "Cnt.c", "V1.a", "V1.b", "V1.c", "V1.c1", "pSD.c1",
+    "Cnt.a", "Cnt.b", "Cnt.b1", "Cnt.c", "V1.a", "V1.b", "V1.c", "V1.c1", "pSD.c1", "pSD.b", "EXTB.c",
+    "Sal.d", "Mim.a", "Mim.b", "Mim.f", "TM1.a",
 )
 
 

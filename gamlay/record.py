@@ -52,6 +52,12 @@ def choice(record, field, value, allowed):
     return value
 
 
+def flag(record, field, value):
+    if not isinstance(value, bool):
+        raise RecordError(record, field, value, "True or False")
+    return value
+
+
 def name(record, field, value):
     if not isinstance(value, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", value):
         raise RecordError(record, field, value, "a net name of letters, digits and _, starting with a letter")

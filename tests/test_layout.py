@@ -11,8 +11,10 @@ from gamlay.cells import CELLS, EDGES, PRIMITIVES, TILE
 from gamlay.geometry import STEP, cut_array, layer, spread, um
 from gamlay.guard_ring import GuardRing, outer_margin, outline
 from gamlay.kit import DBU, rule
+from gamlay.mim import MimArray
 from gamlay.npn import NpnArray
 from gamlay.readback import npn_devices
+from gamlay.resistor import ResistorString
 
 ROOT = Path(__file__).resolve().parent.parent
 RINGED = {**PRIMITIVES, **EDGES}
@@ -37,7 +39,7 @@ def top_labels(path):
     layout.read(str(path))
     top = layout.top_cells()[0]
     labels = {}
-    for metal in ("Metal1", "Metal2"):
+    for metal in ("Metal1", "Metal2", "Metal5", "TopMetal1"):
         metal_region = db.Region(top.begin_shapes_rec(layer(layout, metal)))
         for shape in top.shapes(layer(layout, metal + ".pin")).each():
             if shape.is_text():
@@ -119,6 +121,40 @@ def test_npn_array_ports_are_labelled_on_metal(tmp_path):
         "E": ("Metal2", True),
         "SUB": ("Metal1", True),
     }
+
+
+STRINGS = [name for name, record in RINGED.items() if isinstance(record, ResistorString)]
+MIMS = [name for name, record in RINGED.items() if isinstance(record, MimArray)]
+
+
+@pytest.mark.parametrize("name", STRINGS)
+def test_resistor_string_ports_are_labelled_on_metal(name, tmp_path):
+    labels = top_labels(drawn(RINGED[name], tmp_path))
+    assert labels == {"PLUS": ("Metal1", True), "MINUS": ("Metal1", True), "SUB": ("Metal1", True)}
+
+
+@pytest.mark.parametrize("name", MIMS)
+def test_mim_array_ports_are_labelled_on_metal(name, tmp_path):
+    labels = top_labels(drawn(RINGED[name], tmp_path))
+    assert labels == {"PLUS": ("TopMetal1", True), "MINUS": ("Metal5", True), "SUB": ("Metal1", True)}
+
+
+@pytest.mark.parametrize("name", MIMS)
+def test_the_bottom_plate_port_lies_clear_of_the_top_plate(cells, name):
+    layout, cell = cells[name]
+    top = own(cell, layout, "TopMetal1")
+    port = own(cell, layout, "Metal5.pin")
+    assert port.count() == 1 and (port & top).is_empty()
+    assert port.bbox().height() >= um(2.0)
+
+
+@pytest.mark.parametrize("name", ["rppd_string", "rppd_string_mid", "rsil_string_max"])
+def test_a_series_string_ends_where_its_count_says(cells, name):
+    layout, cell = cells[name]
+    labels = {s.text.string: s.text.trans.disp for s in cell.shapes(layer(layout, "Metal1.pin")).each() if s.is_text()}
+    middle = outline(cell, layout).center().y
+    assert labels["PLUS"].y < middle
+    assert (labels["MINUS"].y > middle) == (RINGED[name].count % 2 == 1)
 
 
 def test_cascode_core_schematic_nets():

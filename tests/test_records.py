@@ -4,7 +4,9 @@ import pytest
 
 from gamlay.cascode import CascodeCore
 from gamlay.guard_ring import GuardRing
+from gamlay.mim import MimArray
 from gamlay.npn import NpnArray
+from gamlay.resistor import ResistorString
 from gamlay.record import RecordError
 
 
@@ -73,6 +75,15 @@ def test_guard_ring_refuses_bad_port_names(port):
     refused(lambda: GuardRing(port=port), "port")
 
 
+@pytest.mark.parametrize("record", [NpnArray, CascodeCore, ResistorString, MimArray], ids=lambda r: r.__name__)
+def test_ring_width_limits_of_every_ringed_record(record):
+    record(ring_width=0.33)
+    record(ring_width=2.0)
+    refused(lambda: record(ring_width=0.325), "ring_width")
+    refused(lambda: record(ring_width=0.3), "ring_width")
+    refused(lambda: record(ring_width=2.005), "ring_width")
+
+
 # npn array
 
 def test_npn_array_defaults_and_limits_are_accepted():
@@ -130,14 +141,6 @@ def test_the_widest_device_fits_the_widest_pitch():
     NpnArray(variant="npn13G2v", nx=8, emitter_length=5.0, pitch=30.0)
 
 
-def test_npn_array_ring_width_limits():
-    NpnArray(ring_width=0.33)
-    NpnArray(ring_width=2.0)
-    refused(lambda: NpnArray(ring_width=0.325), "ring_width")
-    refused(lambda: NpnArray(ring_width=0.3), "ring_width")
-    refused(lambda: NpnArray(ring_width=2.005), "ring_width")
-
-
 # cascode core
 
 def test_cascode_core_defaults_are_accepted():
@@ -158,8 +161,105 @@ def test_cascode_core_count_limits(count):
     refused(lambda: CascodeCore(count=count), "count")
 
 
-def test_cascode_core_ring_width_limits():
-    CascodeCore(ring_width=0.33)
-    CascodeCore(ring_width=2.0)
-    refused(lambda: CascodeCore(ring_width=0.325), "ring_width")
-    refused(lambda: CascodeCore(ring_width=2.005), "ring_width")
+# resistor string
+
+def test_resistor_string_defaults_are_accepted():
+    assert ResistorString().kind == "rppd"
+
+
+def test_resistor_string_refuses_other_kits():
+    refused(lambda: ResistorString(kit="nokit"), "kit")
+
+
+@pytest.mark.parametrize("kind", ["rhigh", "RPPD", "", None])
+def test_resistor_string_kind(kind):
+    refused(lambda: ResistorString(kind=kind), "kind")
+
+
+@pytest.mark.parametrize("field, least, greatest", [("width", 0.5, 10.0), ("length", 0.5, 50.0)])
+@pytest.mark.parametrize("kind", ["rppd", "rsil"])
+def test_resistor_string_segment_size_limits(kind, field, least, greatest):
+    ResistorString(kind=kind, **{field: least})
+    ResistorString(kind=kind, **{field: greatest})
+    refused(lambda: ResistorString(kind=kind, **{field: least - 0.005}), field)
+    error = refused(lambda: ResistorString(kind=kind, **{field: greatest + 0.005}), field)
+    assert "edge cell" in str(error)
+    refused(lambda: ResistorString(kind=kind, **{field: 2.002}), field)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "1", True, None])
+def test_resistor_string_refuses_a_size_that_is_no_number(value):
+    refused(lambda: ResistorString(width=value), "width")
+    refused(lambda: ResistorString(length=value), "length")
+
+
+def test_resistor_string_count_limits():
+    ResistorString(count=1)
+    ResistorString(count=16)
+    for count in (0, 17, 2.0, True):
+        refused(lambda: ResistorString(count=count), "count")
+
+
+@pytest.mark.parametrize("connection", ["Serial", "chain", "", None])
+def test_resistor_string_connection(connection):
+    refused(lambda: ResistorString(connection=connection), "connection")
+
+
+@pytest.mark.parametrize("dummies", [1, 0, "yes", None])
+def test_resistor_string_dummies_is_a_flag(dummies):
+    refused(lambda: ResistorString(dummies=dummies), "dummies")
+
+
+def test_series_string_nets_run_from_plus_to_minus():
+    assert ResistorString(count=1).nets() == [("PLUS", "MINUS")]
+    assert ResistorString(count=3).nets() == [("PLUS", "N1"), ("N1", "N2"), ("N2", "MINUS")]
+    assert ResistorString(count=3, connection="parallel").nets() == [("PLUS", "MINUS")] * 3
+
+
+def test_dummies_sit_at_both_ends_and_tie_to_the_substrate():
+    string = ResistorString(count=2, dummies=True)
+    assert string.segments == [True, False, False, True]
+    dummies = [device for device in string.schematic() if device.name.startswith("RD")]
+    assert [device.nets for device in dummies] == [{"P": "SUB", "M": "SUB"}] * 2
+
+
+# MIM array
+
+def test_mim_array_defaults_are_accepted():
+    assert MimArray().units == 1
+
+
+def test_mim_array_refuses_other_kits():
+    refused(lambda: MimArray(kit="nokit"), "kit")
+
+
+@pytest.mark.parametrize("field", ["width", "length"])
+def test_mim_array_unit_side_limits(field):
+    MimArray(**{field: 30.0})
+    MimArray(**{field: 1.14})
+    refused(lambda: MimArray(**{field: 1.135}), field)
+    error = refused(lambda: MimArray(**{field: 30.005}), field)
+    assert "edge cell" in str(error)
+    refused(lambda: MimArray(**{field: 10.002}), field)
+    refused(lambda: MimArray(**{field: math.nan}), field)
+
+
+def test_mim_array_refuses_a_unit_under_the_least_area():
+    MimArray(width=1.14, length=1.145)
+    MimArray(width=1.145, length=1.14)
+    error = refused(lambda: MimArray(width=1.14, length=1.14), "width * length")
+    assert "Mim.f" in str(error)
+
+
+@pytest.mark.parametrize("field", ["rows", "columns"])
+def test_mim_array_unit_count_limits(field):
+    MimArray(**{field: 1})
+    MimArray(**{field: 8})
+    for count in (0, 9, 2.0):
+        refused(lambda: MimArray(**{field: count}), field)
+
+
+def test_mim_array_schematic_puts_the_top_plate_first():
+    devices = MimArray(rows=2, columns=3).schematic()
+    assert len(devices) == 6
+    assert {tuple(device.nets.items()) for device in devices} == {(("c0", "PLUS"), ("c1", "MINUS"))}
