@@ -7,7 +7,13 @@ from pathlib import Path
 
 from gamlay.kit import KIT, pdk_root
 
-HBT_LIBRARIES = {"typical": "hbt_typ", "slow_hot": "hbt_wcs", "fast_cold": "hbt_bcs"}
+# the kit's corner library files and the section of each for our corners
+LIBRARIES = {
+    "typical": {"cornerHBT.lib": "hbt_typ", "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ"},
+    "slow_hot": {"cornerHBT.lib": "hbt_wcs", "cornerRES.lib": "res_wcs", "cornerCAP.lib": "cap_wcs"},
+    "fast_cold": {"cornerHBT.lib": "hbt_bcs", "cornerRES.lib": "res_bcs", "cornerCAP.lib": "cap_bcs"},
+}
+TEMPERATURES = {"typical": 27, "slow_hot": 85, "fast_cold": -40}
 
 
 class SimulationError(RuntimeError):
@@ -15,15 +21,19 @@ class SimulationError(RuntimeError):
 
 
 def run(deck, folder, corner="typical", temp=27, params=None):
-    """Runs deck (a title line, then the circuit) in folder with the HBT models of corner; returns ngspice's output."""
-    if corner not in HBT_LIBRARIES:
-        raise ValueError(f"corner {corner!r}: allowed {', '.join(HBT_LIBRARIES)}")
+    """Runs deck (a title line, then the circuit) in folder with the HBT, resistor and capacitor models of corner.
+
+    Returns ngspice's output. The temperature is temp, not the corner's own, so a caller that wants both
+    passes TEMPERATURES[corner].
+    """
+    if corner not in LIBRARIES:
+        raise ValueError(f"corner {corner!r}: allowed {', '.join(LIBRARIES)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
 
     title, _, body = deck.partition("\n")
-    header = [title, f".lib cornerHBT.lib {HBT_LIBRARIES[corner]}", f".temp {temp}"]
+    header = [title] + [f".lib {file} {section}" for file, section in LIBRARIES[corner].items()] + [f".temp {temp}"]
     header += [f".param {name}={value}" for name, value in (params or {}).items()]
     (folder / "deck.spice").write_text("\n".join(header) + "\n" + body)
 
