@@ -31,8 +31,8 @@ LAYER_NAMES = (
 )
 
 RULE_NAMES = (
-    "Cnt.a", "Cnt.b", "Cnt.b1", "Cnt.c", "V1.a", "V1.b", "V1.c", "V1.c1", "pSD.c1", "pSD.b", "EXTB.c",
-    "Sal.d", "Mim.a", "Mim.b", "Mim.f", "TM1.a",
+    "Cnt.a", "Cnt.b", "Cnt.b1", "Cnt.c", "V1.a", "V1.b", "V1.c", "V1.c1", "pSD.c1", "EXTB.c", "Mim.a",
+    "Mim.b", "Mim.f", "TM1.a",
 )
 
 

@@ -5,9 +5,8 @@ Metal5 plate joins the bottom plates and runs out below the array as the MINUS p
 plate over the whole array joins the top plates, which each unit reaches through its own TopVia1 cuts.
 """
 
-from dataclasses import dataclass
-
 import math
+from dataclasses import dataclass
 
 import klayout.db as db
 
