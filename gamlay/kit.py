@@ -27,7 +27,7 @@ LAYER_NAMES = (
     "Activ", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "Metal2", "Metal2.pin", "Metal2.text",
     "pSD", "Via1", "TRANS", "EmWind", "TEXT", "EmWiHV", "prBoundary", "GatPoly", "PolyRes", "RES",
     "SalBlock", "EXTBlock", "MIM", "Vmim", "Metal5", "Metal5.pin", "Metal5.text", "TopMetal1",
-    "TopMetal1.pin", "TopMetal1.text",
+    "TopMetal1.pin", "TopMetal1.text", "TopVia1",
 )
 
 RULE_NAMES = (

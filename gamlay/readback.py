@@ -1,6 +1,7 @@
-"""Bipolar devices read back out of a drawn GDS, from the kit's device marker and emitter layers."""
+"""Drawn devices read back out of a GDS: the layout access that every readback shares, and the bipolar devices."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -18,19 +19,38 @@ class DrawnNpn:
     box: tuple
 
 
-def npn_devices(path, cell=None):
-    """Every npn13G2 and npn13G2v in the flattened cell, one for each TRANS marker that holds emitters."""
+class ReadbackError(ValueError):
+    pass
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReadbackError(f"{path} does not exist")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ReadbackError(f"{path} is not a readable layout: {error}") from None
+    return layout
+
+
+def top_cell(layout, cell=None):
     if cell is None:
         tops = layout.top_cells()
         if len(tops) != 1:
-            raise ValueError(f"{path}: {len(tops)} top cells, name the one to read")
-        top = tops[0]
-    else:
-        top = layout.cell(cell)
-        if top is None:
-            raise ValueError(f"{path}: no cell {cell}")
+            raise ReadbackError(f"the layout has {len(tops)} top cells, name the one to read")
+        return tops[0]
+    found = layout.cell(cell)
+    if found is None:
+        raise ReadbackError(f"the layout has no cell {cell}")
+    return found
+
+
+def npn_devices(path, cell=None):
+    """Every npn13G2 and npn13G2v in the flattened cell, one for each TRANS marker that holds emitters."""
+    layout = load(path)
+    top = top_cell(layout, cell)
 
     markers = db.Region(top.begin_shapes_rec(layer(layout, "TRANS"))).merged()
     emitters = {
@@ -44,13 +64,13 @@ def npn_devices(path, cell=None):
         if not found:
             continue
         if len(found) > 1:
-            raise ValueError(f"{path}: one device marker holds emitters of {[name for name, _ in found]}")
+            raise ReadbackError(f"{path}: one device marker holds emitters of {[name for name, _ in found]}")
         name, region = found[0]
         boxes = [polygon.bbox() for polygon in region.each()]
         lengths = {max(b.width(), b.height()) for b in boxes}
         widths = {min(b.width(), b.height()) for b in boxes}
         if len(lengths) != 1 or len(widths) != 1:
-            raise ValueError(f"{path}: emitters of unequal size in one {name} at {marker.bbox()}")
+            raise ReadbackError(f"{path}: emitters of unequal size in one {name} at {marker.bbox()}")
         bbox = marker.bbox()
         devices.append(
             DrawnNpn(

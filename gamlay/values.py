@@ -20,9 +20,10 @@ import klayout.db as db
 
 from gamlay.cells import EDGES, PRIMITIVES
 from gamlay.geometry import layer
-from gamlay.kit import DBU, LAYER_TABLE, KitError, layers, pdk_root, read_layer_table
+from gamlay.kit import DBU, KitError, pdk_root
 from gamlay.mim import MimArray
 from gamlay.ngspice import LIBRARIES, TEMPERATURES, SimulationError, run
+from gamlay.readback import ReadbackError, load, top_cell
 from gamlay.resistor import ResistorString
 
 TECH_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
@@ -47,10 +48,6 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnumk]?)")
 
 PORTS = ("PLUS", "MINUS", "SUB")
-
-
-class ReadbackError(ValueError):
-    pass
 
 
 # kit figures
@@ -91,16 +88,6 @@ def kit_figures(names):
             raise KitError(f"{pdk_root() / TECH_FILE} has no {name}")
         figures[key] = parse_number(table[name])
     return figures
-
-
-@cache
-def extra_layer(name):
-    """A layer that gamlay does not draw but must connect, such as TopVia1, from the kit's layer table."""
-    path = pdk_root() / LAYER_TABLE
-    table = read_layer_table(path)
-    if name + ".drawing" not in table:
-        raise KitError(f"{path} has no layer {name}.drawing")
-    return table[name + ".drawing"]
 
 
 # read-back records
@@ -166,32 +153,6 @@ class DrawnMimArray:
     capacitance: float
 
 
-# layout access
-
-def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ReadbackError(f"{path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ReadbackError(f"{path} is not a readable layout: {error}") from None
-    return layout
-
-
-def top_cell(layout, cell=None):
-    if cell is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise ReadbackError(f"the layout has {len(tops)} top cells, name the one to read")
-        return tops[0]
-    found = layout.cell(cell)
-    if found is None:
-        raise ReadbackError(f"the layout has no cell {cell}")
-    return found
-
-
 def microns(box):
     return tuple(round(value * DBU, 4) for value in (box.left, box.bottom, box.right, box.top))
 
@@ -220,13 +181,8 @@ class Nets:
             self.extractor.connect(self.regions[lower], self.regions[upper])
         self.extractor.extract_netlist()
 
-    def layer_index(self, name):
-        if name in layers():
-            return layer(self.layout, name)
-        return self.layout.layer(*extra_layer(name))
-
     def region(self, name):
-        return db.Region(self.top.begin_shapes_rec(self.layer_index(name)))
+        return db.Region(self.top.begin_shapes_rec(layer(self.layout, name)))
 
     def at(self, name, point):
         """The net id of layer name's shape at point, or None where there is none."""
@@ -237,7 +193,7 @@ class Nets:
         """Net ids of the port labels on each metal's text layer; every required name must be found on metal."""
         found = {}
         for metal in metals:
-            texts = db.Texts(self.top.begin_shapes_rec(self.layer_index(metal + ".text")))
+            texts = db.Texts(self.top.begin_shapes_rec(layer(self.layout, metal + ".text")))
             for text in texts.each():
                 net = self.at(metal, db.Point(text.x, text.y))
                 place = f"{text.x * DBU:g},{text.y * DBU:g}"

@@ -13,7 +13,7 @@ from gamlay.guard_ring import GuardRing, outer_margin, outline
 from gamlay.kit import DBU, rule
 from gamlay.mim import MimArray
 from gamlay.npn import NpnArray
-from gamlay.readback import npn_devices
+from gamlay.readback import ReadbackError, npn_devices
 from gamlay.resistor import ResistorString
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,7 +97,7 @@ def test_readback_refuses_a_missing_cell(tmp_path):
 def test_readback_refuses_a_garbled_file(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"not a layout")
-    with pytest.raises(RuntimeError):
+    with pytest.raises(ReadbackError, match="not a readable layout"):
         npn_devices(path)
 
 

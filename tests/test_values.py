@@ -227,7 +227,7 @@ def test_a_top_via_from_plate_to_plate_is_a_short():
     layout, cell = drawn(MimArray(width=10.0, length=10.0, rows=2, columns=2))
     middle = db.Region(cell.begin_shapes_rec(layer(layout, "TopMetal1"))).bbox().center()
     via = db.Box(middle.x - um(0.21), middle.y - um(0.21), middle.x + um(0.21), middle.y + um(0.21))
-    cell.shapes(layout.layer(*values.extra_layer("TopVia1"))).insert(via)
+    cell.shapes(layer(layout, "TopVia1")).insert(via)
     with pytest.raises(ReadbackError, match="PLUS and MINUS are shorted"):
         values.mim_array(layout)
 
