@@ -49,6 +49,12 @@ def test_table_1_columns_land_on_their_stages():
     assert min(upper.gr_db) == upper.gr_db[1]
 
 
+def test_table_1_misses_when_stages_are_weighted_by_their_output_match():
+    for table in noise.read_stage_table(table_1_text()).values():
+        shifted = list(table.gr_db[1:]) + [table.output_gr_db]
+        assert cascade_nf_db(table.nf_db, table.gmax_db, shifted) - table.calculated_db > 1.0
+
+
 def test_cli_prints_the_reproduction(capsys):
     assert noise.main([str(TABLE_1), "--extra", "0", "1"]) == 0
     printed = capsys.readouterr().out

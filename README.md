@@ -28,6 +28,9 @@ sign-off check and then `signoff/pending`.
 | npn_array_v | `NpnArray(variant="npn13G2v", nx=2, emitter_length=2.0, count=2)` | two npn13G2v of two 2 um emitters in parallel |
 | cascode_core | `CascodeCore(nx=8)` | a CE and a CB npn13G2 of eight emitters, stacked in one ring |
 | guard_ring | `GuardRing()` | a p-tap ring on its own |
+| rppd_string | `ResistorString(kind="rppd", width=0.5, length=5.0, count=4, dummies=True)` | four rppd segments of 0.5 by 5 um in series, with a dummy at each end |
+| rsil_string | `ResistorString(kind="rsil", width=2.0, length=4.0, count=2, connection="parallel")` | two rsil segments of 2 by 4 um in parallel |
+| cmim_array | `MimArray(width=10.0, length=10.0, rows=2, columns=2)` | four cap_cmim units of 10 by 10 um in parallel |
 
 Two cells are abutted by placing their outlines (the ring's outer edge, drawn on prBoundary) edge to
 edge, and their rings then merge. `prims_abut` holds every ordered pair of these cells abutted both ways,
@@ -37,14 +40,17 @@ the records' ranges, how the cells are drawn and what sign-off found.
 
     make update-digests   # after a drawing is changed on purpose: writes tests/cases/drawings.digest again
 
+The noise figure of a chain of mismatched stages comes from `gamlay.noise.cascade_nf_db`, and
+`doc/cascade_noise.md` shows it on the per-stage table of the 22 nm paper.
+
 ## Repository
 
 | folder | holds |
 |---|---|
-| `gamlay/` | the Python package: records, drawing, xschem views, readback, bench post scripts |
+| `gamlay/` | the Python package: records, drawing, xschem views, readback, bench post scripts, cascade noise |
 | `xschem/` | testbenches |
 | `benches/` | ngspice decks netlisted from the testbenches (`make update-benches` renews them) |
 | `scripts/` | the Magic script that writes LEF |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `tests/` | unit tests, `cases/` (written here) and `faults/` (deliberate test bugs) |
+| `tests/` | unit tests, `cases/` (written here), `fixtures/` (taken from elsewhere) and `faults/` (deliberate test bugs) |
 | `doc/` | design notes |
