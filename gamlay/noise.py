@@ -279,11 +279,18 @@ def read_stage_table_file(path):
 
 # report
 
+def shown(value):
+    return "" if value is None else f"{value:.2f}"
+
+
+def tenths_per_db(value, base, extra):
+    return "" if extra == 0 else f"{10 * (value - base) / extra:.2f}"
+
+
 def report(tables, stage, extras):
     """Markdown tables: the chain's NF against the table's own totals, then against extra mismatch at stage."""
     lines = ["| frequency (GHz) | calculated here (dB) | table, calculated (dB) | table, simulated (dB) |",
              "|---|---|---|---|"]
-    shown = lambda value: "" if value is None else f"{value:.2f}"
     for frequency, table in tables.items():
         total = cascade_nf_db(table.nf_db, table.gmax_db, table.gr_db)
         lines.append(f"| {frequency:g} | {total:.3f} | {shown(table.calculated_db)} | {shown(table.simulated_db)} |")
@@ -297,9 +304,8 @@ def report(tables, stage, extras):
             total = with_extra_mismatch(table.nf_db, table.gmax_db, table.gr_db, stage, extra)
             stage_nf = mismatched_nf_db(table.nf_db[stage], extra)
             held = with_extra_mismatch(table.nf_db, table.gmax_db, table.gr_db, stage, extra, stage_nf_held=True)
-            slope = lambda value: "" if extra == 0 else f"{10 * (value - base) / extra:.2f}"
-            lines.append(f"| {frequency:g} | {extra:g} | {stage_nf:.2f} | {total:.3f} | {slope(total)} "
-                         f"| {held:.3f} | {slope(held)} |")
+            lines.append(f"| {frequency:g} | {extra:g} | {stage_nf:.2f} | {total:.3f} | {tenths_per_db(total, base, extra)} "
+                         f"| {held:.3f} | {tenths_per_db(held, base, extra)} |")
     return "\n".join(lines)
 
 
