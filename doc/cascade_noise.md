@@ -73,4 +73,4 @@ The figures of this note were printed by
 
     python3 -m gamlay.noise tests/fixtures/broadband_lna_table1.txt --extra 0 1 3 6
 
-on commit 2c8342b, where the per-dB columns are the average rate from 0 dB to the row's extra mismatch.
+on commit 94ed887, where the per-dB columns are the average rate from 0 dB to the row's extra mismatch.
