@@ -15,6 +15,8 @@ import unicodedata
 from dataclasses import dataclass
 from pathlib import Path
 
+from gamlay.record import is_number
+
 
 class NoiseError(ValueError):
     pass
@@ -38,7 +40,7 @@ def finite_list(name, values):
     if not values:
         raise NoiseError(f"{name} is empty: a chain needs at least one stage")
     for index, value in enumerate(values):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not is_number(value):
             raise NoiseError(f"{name}[{index}] = {value!r} is not a finite number")
     return [float(value) for value in values]
 
@@ -88,6 +90,13 @@ def cascade_nf_db(nf_db, gmax_db, gr_db):
                                       [to_linear(m) for m in matches]))
 
 
+def further_loss(extra_db):
+    extra = finite_list("extra_db", [extra_db])[0]
+    if extra < 0.0:
+        raise NoiseError(f"extra_db = {extra!r} dB is below 0 dB: only a further loss can be applied")
+    return extra
+
+
 def mismatched_nf_db(nf_db, extra_db):
     """A stage's NF after extra_db more mismatch at its input, its own output noise held as in equation (4).
 
@@ -96,11 +105,9 @@ def mismatched_nf_db(nf_db, extra_db):
     estimate that Section II of the 22 nm paper reasons with, not a noise-parameter result.
     """
     figure = finite_list("nf_db", [nf_db])[0]
-    extra = finite_list("extra_db", [extra_db])[0]
+    extra = further_loss(extra_db)
     if figure < 0.0:
         raise NoiseError(f"nf_db = {figure!r} dB is below 0 dB")
-    if extra < 0.0:
-        raise NoiseError(f"extra_db = {extra!r} dB is below 0 dB: only a further loss can be applied")
     return to_db(1.0 + (to_linear(figure) - 1.0) * to_linear(extra))
 
 
@@ -113,11 +120,10 @@ def with_extra_mismatch(nf_db, gmax_db, gr_db, stage, extra_db, stage_nf_held=Fa
     figures, gains, matches = chain(("nf_db", "gmax_db", "gr_db"), (nf_db, gmax_db, gr_db))
     if isinstance(stage, bool) or not isinstance(stage, int) or not 0 <= stage < len(figures):
         raise NoiseError(f"stage = {stage!r} is not a stage index from 0 to {len(figures) - 1}")
+    extra = further_loss(extra_db)
     if not stage_nf_held:
-        figures[stage] = mismatched_nf_db(figures[stage], extra_db)
-    elif finite_list("extra_db", [extra_db])[0] < 0.0:
-        raise NoiseError(f"extra_db = {extra_db!r} dB is below 0 dB: only a further loss can be applied")
-    matches[stage] -= extra_db
+        figures[stage] = mismatched_nf_db(figures[stage], extra)
+    matches[stage] -= extra
     return cascade_nf_db(figures, gains, matches)
 
 
@@ -227,6 +233,8 @@ def read_stage_table(text):
             frequency = float(first)
         except ValueError:
             raise NoiseError(f"line {line_number}: not a frequency: {first!r}") from None
+        if not math.isfinite(frequency) or frequency <= 0.0:
+            raise NoiseError(f"line {line_number}: not a positive frequency: {first!r}")
         if len(cells) - 1 > len(header) and any(cells[len(header) + 1:]):
             raise NoiseError(f"line {line_number}: more cells than the header names: {line!r}")
         row = values.setdefault(frequency, {})
@@ -274,7 +282,11 @@ def read_stage_table_file(path):
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path}: no such table")
-    return read_stage_table(path.read_text(encoding="utf-8"))
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise NoiseError(f"{path}: not UTF-8 text ({error.reason})") from None
+    return read_stage_table(text)
 
 
 # report

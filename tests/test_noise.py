@@ -226,6 +226,13 @@ def test_linear_limits(factors, gains, matching, message):
     ("52\t3.12\t\t3.12\t\n", "", "52 GHz lacks calculated, simulated"),
     ("65\t3.64\t\t3.64\t\n", "65\t3.64\t\t\t\n", "not a number"),
     ("Stage1\t\t\t\t\n", "Stage1\t\t\t\t\n52\t1\t2\t3\t4\n", "before any header"),
+    ("52\t-0.57", "nan\t-0.57", "not a positive frequency"),
+    ("65\t-0.06", "-65\t-0.06", "not a positive frequency"),
+    ("\t13.28\t", "\tinf\t", "not finite"),
+    ("Freq. (GHz)\t\tG_{max_3}", "Freq. (GHz)\t\t\t\t\nFreq. (GHz)\t\tG_{max_3}", "header with no columns"),
+    ("Sim. NF _{tot} (dB)", "NF ₃ (dB)", "stage and total columns"),
+    ("65\t3.64\t\t3.64\t\n", "65\t3.64\t\t3.64\t\nFreq. (GHz)\tCal. NF _{tot} (dB)\n", "second totals block"),
+    ("Stage1\t\t\t\t\n", "", "outside a Stage block"),
 ])
 def test_garbled_table_1(old, new, message):
     with pytest.raises(NoiseError, match=message):
@@ -242,6 +249,13 @@ def test_empty_tables(text, message):
 def test_a_missing_table_file(tmp_path):
     with pytest.raises(NoiseError, match="no such table"):
         noise.read_stage_table_file(tmp_path / "absent.txt")
+
+
+def test_a_table_file_that_is_not_text(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_bytes(b"Stage1\t\xff\xfe\n")
+    with pytest.raises(NoiseError, match="not UTF-8"):
+        noise.read_stage_table_file(path)
 
 
 def test_a_truncated_table_1():
