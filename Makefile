@@ -17,7 +17,7 @@ XSCHEM := mkdir -p $(HOME)/.xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/x
 	xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL := set undo_type memory
 
-.PHONY: all prims benches models update-benches update-models update-digests signoff test clean
+.PHONY: all prims benches models update-benches update-models update-digests signoff test clean study-nfmin
 .DELETE_ON_ERROR:
 
 all: prims benches
@@ -83,6 +83,16 @@ update-benches: benches
 # writes tests/cases/drawings.digest again; only after a drawing was changed on purpose
 update-digests: $(VENV)/installed
 	$(PYTHON) -m gamlay.digest tests/cases/drawings.digest
+
+# the NFmin sizing study, outside CI: its tables and plots go to doc/nfmin_sizing
+STUDY_JOBS ?= 2
+
+$(VENV)/study: studies/requirements.txt $(VENV)/installed
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r studies/requirements.txt
+	cp studies/requirements.txt $@
+
+study-nfmin: $(VENV)/study
+	PATH=$(VENV)/bin:$$PATH $(PYTHON) -m studies.nfmin_sizing.study build/study/nfmin_sizing doc/nfmin_sizing --jobs $(STUDY_JOBS)
 
 signoff: all
 	@failed=0; for config in $(CONFIGS); do \

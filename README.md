@@ -54,16 +54,29 @@ capacitors beside it. `doc/inductors.md` describes the coils, the model and its 
 The noise figure of a chain of mismatched stages comes from `gamlay.noise.cascade_nf_db`, and
 `doc/cascade_noise.md` shows it on the per-stage table of the 22 nm paper.
 
+ngspice gives a bench's source resistor the circuit's temperature, while a noise figure is defined with
+the source at 290 K. `gamlay.rf` therefore reads the noise figure of a `.noise` bench whose source
+resistor is noiseless (`noisy=0`) and adds the source's noise at 290 K itself, and it refers ngspice's
+`.sp` noise figure, NFmin and Rn to 290 K in the same way. It also gives the two-port figures (K, MAG or
+MSG, h21 and fT) that the studies read from S-parameters.
+
+    make study-nfmin      # the sizing study, outside CI: tables and plots into doc/nfmin_sizing/
+
+The sizing study sweeps the cascode core's emitter count and current on its schematic and on its
+extraction by `signoff extract`, and chooses the stage sizes. It installs its plotting package from
+`studies/requirements.txt`, and `doc/nfmin_sizing.md` describes the choice.
+
 ## Repository
 
 | folder | holds |
 |---|---|
-| `gamlay/` | the Python package: records, drawing, xschem views, readback, bench post scripts, cascade noise, own extraction |
+| `gamlay/` | the Python package: records, drawing, xschem views, readback, bench post scripts, RF figures, cascade noise, the sizing choice, own extraction |
 | `gamlay/inductor/` | TopMetal2 coils and stubs: their shape, records, read-back, model, coupling and report |
 | `models/` | `inductor.lib`, the coil model's subcircuit, written by `make update-models` |
 | `xschem/` | testbenches |
 | `benches/` | ngspice decks netlisted from the testbenches (`make update-benches` renews them) |
 | `scripts/` | the Magic script that writes LEF |
+| `studies/` | studies run outside CI, each with its bench and the code that writes its report |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | unit tests, `cases/` (written here), `fixtures/` (taken from elsewhere) and `faults/` (deliberate test bugs) |
 | `doc/` | design notes |
