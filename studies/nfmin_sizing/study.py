@@ -143,7 +143,10 @@ def bare_runs(build, workers):
 
 
 def degenerated_runs(build, bare, workers):
-    """Three runs of each core at the stage currents: the hand value of Le, a proportional step, a secant."""
+    """Three runs of each core at the stage currents: the hand value of Le, a proportional step, a secant.
+
+    Returns the points of the last run and, for each, its Le over the hand value.
+    """
     cases = []
     for view in VIEWS:
         for corner, (vdd, temp) in corners().items():
@@ -166,12 +169,14 @@ def degenerated_runs(build, bare, workers):
             history[index].append(points)
             inductances[index] = [next_inductance(history[index], k) for k in range(len(STAGE_CURRENTS))]
     points = [point for runs in history.values() for point in runs[-1]]
+    ratios = [last.degeneration / first.degeneration
+              for runs in history.values() for first, last in zip(runs[0], runs[-1])]
     for p in points:
         resistance = p.at(MATCH_FREQUENCY).zin.real
         if abs(resistance - MATCH_OHM) > MATCH_TOLERANCE:
             raise SystemExit(f"{p.view} {p.corner} Nx={p.nx} at {p.emitter_current * 1e3:g} mA: Re(Zin) is "
                              f"{resistance:.2f} ohm after {ATTEMPTS} runs, not within {MATCH_TOLERANCE} of {MATCH_OHM}")
-    return points
+    return points, ratios
 
 
 def next_inductance(runs, k):
@@ -223,10 +228,10 @@ def main(argv=None):
     netlist(build)
     extract(build)
     bare = bare_runs(build, args.jobs)
-    degenerated = degenerated_runs(build, bare, args.jobs)
+    degenerated, ratios = degenerated_runs(build, bare, args.jobs)
     write_csv(build / "bare.csv", bare)
     write_csv(build / "degenerated.csv", degenerated)
-    summary.write(report, bare, degenerated)
+    summary.write(report, bare, degenerated, ratios)
     return 0
 
 

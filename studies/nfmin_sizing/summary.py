@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import statistics
 import subprocess
 from pathlib import Path
 
@@ -150,7 +151,7 @@ def gain_rows(bare, current):
     return rows
 
 
-def write(report, bare, degenerated):
+def write(report, bare, degenerated, ratios):
     run = run_name()
     chosen = sizing.noise_stage(select(degenerated), select(bare))
     gain = {stage: sizing.gain_stage(select(bare), current) for stage, current in GAIN_STAGES.items()}
@@ -172,7 +173,9 @@ def write(report, bare, degenerated):
         ]),
         "## Stage 1 matched: each emitter count, extracted, slow_hot",
         "Le sets Re(Zin) to 50 ohm at 60 GHz and a lossless Lin tunes out Im(Zin) there. "
-        "The band NF is the greatest from 57 to 66 GHz.",
+        "The band NF is the greatest from 57 to 66 GHz. "
+        f"Over all {len(ratios)} degenerated points, Le is {statistics.median(ratios):.2f} times the hand value "
+        f"50 ohm / omega_T at the median (from {min(ratios):.2f} to {max(ratios):.2f}).",
         table(["Nx", "least band NF (dB)", "at (mA)", f"band NF within {sizing.WINDOW_DB} dB (dB)",
                "at (mA)", "Le (pH)", "Lin (pH)", "Re(Zopt) 60 GHz"], size_rows(degenerated)),
         f"## Stage 1 matched at Nx={chosen.nx} and {chosen.emitter_current * 1e3:g} mA forced",
