@@ -151,6 +151,41 @@ def gain_rows(bare, current):
     return rows
 
 
+def extreme_rows(bare):
+    rows = []
+    for view in ("extracted", "schematic"):
+        for corner in ("slow_hot", "typical"):
+            points = select(bare, view, corner)
+            best = sizing.least(points, lambda p: p.at(60e9).nfmin_db)
+            limit = best.at(60e9).nfmin_db + sizing.WINDOW_DB
+            window = [p.density for p in points if p.at(60e9).nfmin_db <= limit]
+            fastest = sizing.greatest(points, lambda p: p.ft)
+            rows.append([view, corner, f"{best.at(60e9).nfmin_db:.2f}", best.nx, f"{best.density:.1f}",
+                         f"{min(window):.1f} to {max(window):.1f}", f"{fastest.ft / 1e9:.0f}", fastest.nx,
+                         f"{fastest.density:.1f}"])
+    return rows
+
+
+def zopt_rows(bare, degenerated, current=3e-3):
+    rows = []
+    for nx in sorted({p.nx for p in bare}):
+        cells = [nx]
+        for points, view in ((bare, "schematic"), (bare, "extracted"), (degenerated, "schematic"),
+                             (degenerated, "extracted")):
+            p = [q for q in select(points, view, "slow_hot", nx)
+                 if math.isclose(q.emitter_current, current, rel_tol=sizing.CURRENT_TOLERANCE)][0]
+            cells.append(f"{p.at(60e9).zopt.real:.1f}")
+        rows.append(cells)
+    return rows
+
+
+def matrix_rows(points, figure):
+    rows = []
+    for nx, group in sizing.by_emitters(points).items():
+        rows.append([nx] + [figure(p) for p in sorted(group, key=lambda p: p.emitter_current)])
+    return rows
+
+
 def write(report, bare, degenerated, ratios):
     run = run_name()
     chosen = sizing.noise_stage(select(degenerated), select(bare))
@@ -171,6 +206,23 @@ def write(report, bare, degenerated, ratios):
             *[[stage[-1], p.nx, f"{p.collector_current * 1e3:.2f}", "greatest maximum gain at 66 GHz"]
               for stage, p in gain.items()],
         ]),
+        "## Bare core: least NFmin at 60 GHz and peak fT",
+        f"The window is the density range of the points within {sizing.WINDOW_DB} dB of the least NFmin.",
+        table(["view", "corner", "least NFmin (dB)", "Nx", "at (mA/um2)", "window (mA/um2)", "peak fT (GHz)",
+               "Nx", "at (mA/um2)"], extreme_rows(bare)),
+        "## Re(Zopt) at 60 GHz, 3 mA forced, slow_hot",
+        "Degenerated means with the Le that sets Re(Zin) to 50 ohm at 60 GHz.",
+        table(["Nx", "bare schematic", "bare extracted", "degenerated schematic", "degenerated extracted"],
+              zopt_rows(bare, degenerated)),
+        "## Stage 1 matched: band NF against stage current, extracted, slow_hot",
+        "The greatest NF from 57 to 66 GHz, in dB, with Le and a lossless Lin that match the input at 60 GHz.",
+        table(["Nx"] + [f"{c * 1e3:g} mA" for c in sorted({p.emitter_current for p in select(degenerated)})],
+              matrix_rows(select(degenerated), lambda p: f"{sizing.band_nf_db(p):.2f}")),
+        "## Bare core: fT at the stage currents, extracted, slow_hot",
+        "fT in GHz.",
+        table(["Nx"] + [f"{c * 1e3:g} mA" for c in sorted({p.emitter_current for p in select(degenerated)})],
+              matrix_rows([same_bias(bare, p, "extracted", "slow_hot") for p in select(degenerated)],
+                          lambda p: f"{p.ft / 1e9:.0f}")),
         "## Stage 1 matched: each emitter count, extracted, slow_hot",
         "Le sets Re(Zin) to 50 ohm at 60 GHz and a lossless Lin tunes out Im(Zin) there. "
         "The band NF is the greatest from 57 to 66 GHz. "
