@@ -1,7 +1,7 @@
 """The NFmin sizing study: noise, gain and fT of the cascode core over emitter count and current.
 
 Cores of 2 to 10 emitters are drawn with gamlay's CascodeCore, netlisted by xschem and extracted by
-`signoff extract`. Each is simulated with bench.spice at typical and slow_hot, first bare over a current
+`signoff extract`. Each is simulated with bench.spice at the three corners, first bare over a current
 sweep, then with an emitter inductor that sets Re(Zin) to 50 ohm at 60 GHz, found by three runs from the
 hand value 50 ohm / omega_T. The tables and plots go to the report folder, and the choice of stage sizes
 is printed with them.
@@ -30,7 +30,7 @@ BENCH = Path(__file__).with_name("bench.spice")
 LIMITS = ROOT / "signoff" / "prims.limits.toml"
 
 EMITTERS = range(2, 11)
-CORNERS = ("typical", "slow_hot")
+CORNERS = ("typical", "slow_hot", "fast_cold")
 VIEWS = ("schematic", "extracted")
 # bare sweep: currents per emitter for the density curves, and the stage currents of the degenerated runs
 PER_EMITTER = [0.1e-3 * 1.25**k for k in range(16)]

@@ -15,7 +15,8 @@ from gamlay import sizing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 PLOTTED = (2, 4, 6, 8, 10)
-STYLE = {"slow_hot": "-", "typical": "--"}
+STYLE = {"slow_hot": "-", "typical": "--", "fast_cold": ":"}
+CORNERS = tuple(STYLE)
 GAIN_STAGES = {"stage 2": 1.5e-3, "stage 3": 3e-3}
 
 
@@ -61,11 +62,11 @@ def density_plot(path, bare, run):
         axis.set_xlabel("collector current density (mA/um2)")
         axis.set_title(title, fontsize=9)
         axis.grid(True, which="both", alpha=0.3)
-    axes[0].set_ylim(1.5, 6)
+    axes[0].set_ylim(0.8, 6)
     axes[1].axhline(50, color="grey", linewidth=0.8)
     axes[1].set_ylim(0, 250)
     axes[0].legend(fontsize=7)
-    figure.suptitle("bare extracted cascode core, slow_hot solid, typical dashed", fontsize=9)
+    figure.suptitle("bare extracted cascode core, slow_hot solid, typical dashed, fast_cold dotted", fontsize=9)
     footer(figure, run)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=90)
@@ -102,7 +103,7 @@ def table(header, rows):
 def stage1_rows(degenerated, chosen):
     rows = []
     for view in ("extracted", "schematic"):
-        for corner in ("slow_hot", "typical"):
+        for corner in CORNERS:
             p = same_bias(degenerated, chosen, view, corner)
             rows.append([view, corner, f"{p.collector_current * 1e3:.2f}", f"{p.degeneration * 1e12:.1f}",
                          f"{sizing.input_inductance(p) * 1e12:.1f}",
@@ -117,7 +118,7 @@ def stage1_rows(degenerated, chosen):
 def bare_rows(bare, chosen):
     rows = []
     for view in ("extracted", "schematic"):
-        for corner in ("slow_hot", "typical"):
+        for corner in CORNERS:
             p = same_bias(bare, chosen, view, corner)
             for frequency in (57e9, 60e9, 66e9):
                 f = p.at(frequency)
@@ -145,8 +146,10 @@ def gain_rows(bare, current):
                     key=lambda p: p.nx):
         f = p.at(66e9)
         typical = same_bias(bare, p, "extracted", "typical")
+        cold = same_bias(bare, p, "extracted", "fast_cold")
         rows.append([p.nx, f"{p.density:.1f}", f"{f.gain_db:.1f} {f.gain_kind}",
-                     f"{typical.at(66e9).gain_db:.1f}", f"{p.ft / 1e9:.0f}", f"{typical.ft / 1e9:.0f}",
+                     f"{typical.at(66e9).gain_db:.1f}", f"{cold.at(66e9).gain_db:.1f}",
+                     f"{p.ft / 1e9:.0f}", f"{typical.ft / 1e9:.0f}", f"{cold.ft / 1e9:.0f}",
                      f"{f.nfmin_db:.2f}", f"{p.at(60e9).zin.real:.0f}{p.at(60e9).zin.imag:+.0f}j"])
     return rows
 
@@ -154,7 +157,7 @@ def gain_rows(bare, current):
 def extreme_rows(bare):
     rows = []
     for view in ("extracted", "schematic"):
-        for corner in ("slow_hot", "typical"):
+        for corner in CORNERS:
             points = select(bare, view, corner)
             best = sizing.least(points, lambda p: p.at(60e9).nfmin_db)
             limit = best.at(60e9).nfmin_db + sizing.WINDOW_DB
@@ -241,8 +244,9 @@ def write(report, bare, degenerated, ratios):
     for stage, current in GAIN_STAGES.items():
         sections += [
             f"## {stage.capitalize()}: bare core at {current * 1e3:g} mA forced, extracted",
-            table(["Nx", "density (mA/um2)", "gain 66 GHz slow_hot (dB)", "typical (dB)", "fT slow_hot (GHz)",
-                   "fT typical (GHz)", "NFmin 66 GHz slow_hot (dB)", "Zin 60 GHz slow_hot"],
+            table(["Nx", "density (mA/um2)", "gain 66 GHz slow_hot (dB)", "typical (dB)", "fast_cold (dB)",
+                   "fT slow_hot (GHz)", "typical (GHz)", "fast_cold (GHz)", "NFmin 66 GHz slow_hot (dB)",
+                   "Zin 60 GHz slow_hot"],
                   gain_rows(bare, current)),
         ]
     (report / "tables.md").write_text("\n\n".join(sections) + "\n")
