@@ -5,7 +5,7 @@ Variable Gain Control and Switching in 22 nm FD-SOI" (Fig. 3), but on the kit's 
 core. The study sweeps the core's emitter count Nx from 2 to 10 and its current, reads NFmin, Zopt, Rn,
 the maximum gain and fT from ngspice's `.sp` noise analysis, and then matches each size the way stage 1
 will be matched, with an emitter inductor Le and one series input inductor Lin. Every figure below comes
-from `make study-nfmin` on commit 3116c34, whose tables are in `doc/nfmin_sizing/tables.md`.
+from `make study-nfmin` on commit 9ae31a4, whose tables are in `doc/nfmin_sizing/tables.md`.
 
 ## Choice
 
@@ -15,7 +15,8 @@ from `make study-nfmin` on commit 3116c34, whose tables are in `doc/nfmin_sizing
 | 2 | 2 | 1.5 mA | greatest maximum gain at 66 GHz at the plan's current | MSG 25.0 dB at 66 GHz, fT 148 GHz, 11.8 mA/um2 |
 | 3 | 2 | 3.0 mA | greatest maximum gain at 66 GHz at the plan's current | MSG 26.4 dB at 66 GHz, fT 176 GHz, 23.6 mA/um2 |
 
-At typical the same stage 1 gives 2.19, 2.26 and 2.45 dB with Le of 40.8 pH and Lin of 136 pH. On the
+At typical the same stage 1 gives 2.19, 2.26 and 2.45 dB with Le of 40.8 pH and Lin of 136 pH, and at
+fast_cold 1.27, 1.30 and 1.39 dB with Le of 31.4 pH and Lin of 156 pH. On the
 schematic core it gives 3.25, 3.36 and 3.62 dB at slow_hot, so the extraction costs about 0.1 dB. The
 stage-2 and stage-3 currents are the plan's starting points (about 1.5 and 3 mA, the latter set by
 output compression), and the study chooses only their sizes.
@@ -25,7 +26,7 @@ output compression), and the study chooses only their sizes.
 `studies/nfmin_sizing/bench.spice` holds the core between two 50 ohm ports. Bias tees with 1 H chokes
 and 1 F blocks put the DC behind the ports, the emitter is pulled down by a current source and grounded
 for RF, and the collector and the CB base sit at the corner's vdd above the emitter (1.8 V at typical,
-1.71 V at slow_hot). For each bias point the bench runs `.sp` with noise from 57 to 66 GHz in 1 GHz
+1.71 V at slow_hot and 1.89 V at fast_cold). For each bias point the bench runs `.sp` with noise from 57 to 66 GHz in 1 GHz
 steps, and `.sp` from 1 GHz to 1 THz for h21, whose crossing of 1 gives fT. Each ngspice run has its own
 folder and one thread, and a run sweeps one core's currents from a list that the study writes beside it.
 
@@ -106,5 +107,6 @@ Q is close to that of the larger cores, so the inter-stage match is no narrower 
 
 Le and Lin are lossless, while the noise budget in "gamlay architecture" allows 0.2 to 0.3 dB for the
 input coil. The extracted cores hold no wiring resistance and no lead inductance. The bias tees, ports
-and current source are ideal. Currents are on a 0.5 mA grid. fast_cold is not run, since the sizes are
-set at slow_hot and the stage benches check the other corners.
+and current source are ideal. Currents are on a 0.5 mA grid. Each corner gets its own Le and Lin here,
+while the drawn stage has one of each. The Le that sets Re(Zin) to 50 ohm follows fT, from 31 pH at
+fast_cold to 49 pH at slow_hot, so the stage-1 match must be judged over the corners with one Le.
