@@ -23,12 +23,13 @@ output compression), and the study chooses only their sizes.
 
 ## Bench and method
 
-`studies/nfmin_sizing/bench.spice` holds the core between two 50 ohm ports. Bias tees with 1 H chokes
-and 1 F blocks put the DC behind the ports, the emitter is pulled down by a current source and grounded
-for RF, and the collector and the CB base sit at the corner's vdd above the emitter (1.8 V at typical,
-1.71 V at slow_hot and 1.89 V at fast_cold). For each bias point the bench runs `.sp` with noise from 57 to 66 GHz in 1 GHz
-steps, and `.sp` from 1 GHz to 1 THz for h21, whose crossing of 1 gives fT. Each ngspice run has its own
-folder and one thread, and a run sweeps one core's currents from a list that the study writes beside it.
+`studies/nfmin_sizing/bench.spice` holds the core between two 50 ohm ports. Bias tees with 1 H chokes and
+1 F blocks put the DC behind the ports, the emitter is pulled down by a current source and grounded for
+RF, and the collector and the CB base sit at the corner's vdd above the emitter (1.8 V at typical, 1.71 V
+at slow_hot and 1.89 V at fast_cold). For each bias point the bench runs `.sp` with noise from 57 to 66
+GHz in 1 GHz steps, and `.sp` from 1 GHz to 1 THz for h21, whose crossing of 1 gives fT. Each ngspice run
+has its own folder and one thread, and a run sweeps one core's currents from a list that the study writes
+beside it.
 
 The schematic cores are netlisted by xschem from `CascodeCore(nx=N)`, and the extracted cores come from
 `signoff extract` on the drawn cells. That extraction carries wiring capacitance only, because Magic's
