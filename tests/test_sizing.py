@@ -80,6 +80,16 @@ def test_matched_noise_figure_is_nfmin_where_the_tuned_source_is_zopt():
     assert sizing.band_nf_db(p) == sizing.matched_nf_db(p, 66e9)
 
 
+def test_band_noise_figure_is_the_greatest_in_either_order():
+    rising = point()
+    falling = dataclasses.replace(rising, figures={
+        frequency: figures(nfmin=3.0 + (66e9 - frequency) / 1e9) for frequency in sizing.BAND})
+    assert sizing.band_nf_db(falling) == sizing.matched_nf_db(falling, 57e9)
+    assert sizing.band_nf_db(falling) > sizing.matched_nf_db(falling, 66e9)
+    assert sizing.band_nf_db(rising) == sizing.matched_nf_db(rising, 66e9)
+    assert sizing.band_nf_db(rising) > sizing.matched_nf_db(rising, 57e9)
+
+
 def test_an_inductive_input_has_no_series_inductor():
     for zin in (complex(50, 0), complex(50, 5)):
         with pytest.raises(sizing.SizingError):
