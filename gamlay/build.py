@@ -23,15 +23,20 @@ def write_gds(record, name, path):
     layout.write(str(path), options)
 
 
-def build(cells, out):
+def write_views(record, name, out):
+    """The GDS and the xschem symbol and schematic of record as cell name, under out/gds and out/xschem."""
     for folder in ("gds", "xschem"):
         (out / folder).mkdir(parents=True, exist_ok=True)
+    write_gds(record, name, out / "gds" / f"{name}.gds")
+    (out / "xschem" / f"{name}.sym").write_text(xschem.symbol(name, record.ports))
+    (out / "xschem" / f"{name}.sch").write_text(xschem.schematic(record.ports, record.schematic()))
+
+
+def build(cells, out):
+    (out / "xschem").mkdir(parents=True, exist_ok=True)
     (out / "xschem" / SYMBOL).write_text(inductor_symbol())
     for name in cells:
-        record = CELLS[name]
-        write_gds(record, name, out / "gds" / f"{name}.gds")
-        (out / "xschem" / f"{name}.sym").write_text(xschem.symbol(name, record.ports))
-        (out / "xschem" / f"{name}.sch").write_text(xschem.schematic(record.ports, record.schematic()))
+        write_views(CELLS[name], name, out)
 
 
 def main(argv=None):

@@ -9,6 +9,7 @@ circuit's temperature, so refer_sp_figure_db and refer_sp_resistance scale the e
 
 import math
 
+from gamlay.noise import to_db, to_linear
 from gamlay.record import is_number
 
 BOLTZMANN = 1.380649e-23
@@ -32,14 +33,10 @@ def positive(name, value):
     return float(value)
 
 
-def to_db(factor):
-    return 10.0 * math.log10(factor)
-
-
 def to_factor(decibels, name="noise figure"):
     if not is_number(decibels) or decibels < 0:
         raise RfError(f"{name} {decibels!r} dB is not a finite number of 0 dB or more")
-    return 10.0 ** (decibels / 10.0)
+    return to_linear(decibels)
 
 
 # noise figures at 290 K

@@ -19,8 +19,8 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from gamlay import ngspice, sizing, xschem
-from gamlay.build import write_gds
+from gamlay import ngspice, sizing
+from gamlay.build import write_views
 from gamlay.cascode import CascodeCore
 from gamlay.kit import KIT, pdk_root
 from studies.nfmin_sizing import summary
@@ -38,7 +38,6 @@ STAGE_CURRENTS = [round(1.5e-3 + 0.5e-3 * k, 6) for k in range(14)]
 NO_INDUCTOR = 1e-18
 MATCH_OHM = 50.0
 MATCH_TOLERANCE = 0.5
-MATCH_FREQUENCY = sizing.MATCH_FREQUENCY
 ATTEMPTS = 3
 
 
@@ -55,13 +54,9 @@ def corners():
 # views of the cores
 
 def draw(build):
-    for folder in ("gds", "xschem", "netlist"):
-        (build / folder).mkdir(parents=True, exist_ok=True)
+    (build / "netlist").mkdir(parents=True, exist_ok=True)
     for nx in EMITTERS:
-        name, record = core_name(nx), CascodeCore(nx=nx)
-        write_gds(record, name, build / "gds" / f"{name}.gds")
-        (build / "xschem" / f"{name}.sym").write_text(xschem.symbol(name, record.ports))
-        (build / "xschem" / f"{name}.sch").write_text(xschem.schematic(record.ports, record.schematic()))
+        write_views(CascodeCore(nx=nx), core_name(nx), build)
     cells = ", ".join(f'"{core_name(nx)}"' for nx in EMITTERS)
     (build / "cores.toml").write_text(
         f'kind = "analog"\nkit = "{KIT}"\n\n[library]\ncells = [{cells}]\n'
@@ -104,6 +99,10 @@ def core_netlist(build, view, nx):
 
 # simulation
 
+def spice_list(numbers):
+    return " ".join(f"{n:.6e}" for n in numbers)
+
+
 def simulate(job):
     """One ngspice run of bench.spice in its own folder; returns the folder."""
     folder, core, corner, vdd, temp, currents, inductances = job
@@ -112,10 +111,9 @@ def simulate(job):
     for stale in folder.glob("*.txt"):
         stale.unlink()
     (folder / "core.spice").write_text(core)
-    values = lambda numbers: " ".join(f"{n:.6e}" for n in numbers)
     (folder / "points.spice").write_text(
-        f".control\ncompose currents values {values(currents)}\n"
-        f"compose inductances values {values(inductances)}\n.endc\n"
+        f".control\ncompose currents values {spice_list(currents)}\n"
+        f"compose inductances values {spice_list(inductances)}\n.endc\n"
     )
     ngspice.run(BENCH.read_text(), folder, corner=corner, temp=temp, params={"vdd": vdd})
     return folder
@@ -151,9 +149,8 @@ def degenerated_runs(build, bare, workers):
     for view in VIEWS:
         for corner, (vdd, temp) in corners().items():
             for nx in EMITTERS:
-                ft = {p.emitter_current: p.ft for p in bare
-                      if (p.view, p.corner, p.nx) == (view, corner, nx)}
-                hand = [MATCH_OHM / (2 * math.pi * ft[c]) for c in STAGE_CURRENTS]
+                own = [p for p in bare if (p.view, p.corner, p.nx) == (view, corner, nx)]
+                hand = [MATCH_OHM / (2 * math.pi * bare_point(own, c).ft) for c in STAGE_CURRENTS]
                 cases.append((view, corner, vdd, temp, nx, hand))
 
     history = {index: [] for index in range(len(cases))}
@@ -172,15 +169,22 @@ def degenerated_runs(build, bare, workers):
     ratios = [last.degeneration / first.degeneration
               for runs in history.values() for first, last in zip(runs[0], runs[-1])]
     for p in points:
-        resistance = p.at(MATCH_FREQUENCY).zin.real
+        resistance = p.at(sizing.MATCH_FREQUENCY).zin.real
         if abs(resistance - MATCH_OHM) > MATCH_TOLERANCE:
             raise SystemExit(f"{p.view} {p.corner} Nx={p.nx} at {p.emitter_current * 1e3:g} mA: Re(Zin) is "
                              f"{resistance:.2f} ohm after {ATTEMPTS} runs, not within {MATCH_TOLERANCE} of {MATCH_OHM}")
     return points, ratios
 
 
+def bare_point(points, current):
+    for p in points:
+        if math.isclose(p.emitter_current, current, rel_tol=sizing.CURRENT_TOLERANCE):
+            return p
+    raise SystemExit(f"no bare point at {current * 1e3:g} mA")
+
+
 def next_inductance(runs, k):
-    resistance = [run[k].at(MATCH_FREQUENCY).zin.real for run in runs]
+    resistance = [run[k].at(sizing.MATCH_FREQUENCY).zin.real for run in runs]
     inductance = [run[k].degeneration for run in runs]
     if len(runs) == 1 or resistance[-1] == resistance[-2]:
         return inductance[-1] * MATCH_OHM / resistance[-1]
