@@ -5,7 +5,7 @@ Variable Gain Control and Switching in 22 nm FD-SOI" (Fig. 3), but on the kit's 
 core. The study sweeps the core's emitter count Nx from 2 to 10 and its current, reads NFmin, Zopt, Rn,
 the maximum gain and fT from ngspice's `.sp` noise analysis, and then matches each size the way stage 1
 will be matched, with an emitter inductor Le and one series input inductor Lin. Every figure below comes
-from `make study-nfmin` on commit 9ae31a4, whose tables are in `doc/nfmin_sizing/tables.md`.
+from `make study-nfmin` on commit 407a277, whose tables are in `doc/nfmin_sizing/tables.md`.
 
 ## Choice
 
