@@ -17,10 +17,10 @@ XSCHEM := mkdir -p $(HOME)/.xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/x
 	xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL := set undo_type memory
 
-.PHONY: all prims benches models update-benches update-models update-digests signoff test clean study-nfmin
+.PHONY: all prims stages benches models update-benches update-models update-digests signoff test clean study-nfmin study-stage1
 .DELETE_ON_ERROR:
 
-all: prims benches
+all: prims stages benches
 
 # PRIMS, the cells of gamlay/cells.py, which make reads again once this file is written
 ifeq ($(filter clean,$(MAKECMDGOALS)),)
@@ -69,6 +69,16 @@ models: build/models/inductor.lib
 update-models: models
 	cp build/models/inductor.lib models/
 
+# the LNA's stages, netlisted from their hand-drawn schematics as subcircuits
+STAGES := stage1
+
+build/stages/%.spice: xschem/%.sch xschem/%.sym build/drawn
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); set top_is_subckt 1' -o $(CURDIR)/build/stages -N $*.spice $< >build/stages/$*.log 2>&1
+	sed -i 's|$(CURDIR)/||g' $@
+
+stages: $(STAGES:%=build/stages/%.spice) models
+
 # testbenches netlisted to build/benches; update-benches copies them to the committed benches/
 build/benches/%.spice: xschem/%_tb.sch build/drawn
 	@mkdir -p $(@D)
@@ -84,7 +94,7 @@ update-benches: benches
 update-digests: $(VENV)/installed
 	$(PYTHON) -m gamlay.digest tests/cases/drawings.digest
 
-# the NFmin sizing study, outside CI: its tables and plots go to doc/nfmin_sizing
+# the studies, outside CI, each with its own packages
 STUDY_JOBS ?= 2
 
 $(VENV)/study: studies/requirements.txt $(VENV)/installed
@@ -93,6 +103,10 @@ $(VENV)/study: studies/requirements.txt $(VENV)/installed
 
 study-nfmin: $(VENV)/study
 	PATH=$(VENV)/bin:$$PATH $(PYTHON) -m studies.nfmin_sizing.study build/study/nfmin_sizing doc/nfmin_sizing --jobs $(STUDY_JOBS)
+
+# the stage-1 study, outside CI: its tables and plots go to doc/stage1
+study-stage1: $(VENV)/study stages
+	$(PYTHON) -m studies.stage1.study build/study/stage1 doc/stage1 --jobs $(STUDY_JOBS)
 
 signoff: all
 	@failed=0; for config in $(CONFIGS); do \

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from gamlay import xschem
 from gamlay.cells import CELLS
-from gamlay.inductor.coil import SYMBOL, inductor_symbol
+from gamlay.inductor.coil import LEAD_SYMBOL, SYMBOL, inductor_symbol, lead_symbol
 from gamlay.kit import DBU
 
 
@@ -35,6 +35,7 @@ def write_views(record, name, out):
 def build(cells, out):
     (out / "xschem").mkdir(parents=True, exist_ok=True)
     (out / "xschem" / SYMBOL).write_text(inductor_symbol())
+    (out / "xschem" / LEAD_SYMBOL).write_text(lead_symbol())
     for name in cells:
         write_views(CELLS[name], name, out)
 

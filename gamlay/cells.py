@@ -1,7 +1,8 @@
 """The primitive cells that `make prims` builds and signoff/prims.toml signs off.
 
 PRIMITIVES are the cells of ordinary use, and the abutment tile holds every ordered pair of them. COILS are
-the inductors and stubs of ordinary use, which the tile does not hold yet. EDGES draws each record's fields
+the inductors and stubs of ordinary use, which the tile does not hold yet. STAGES are the cells that the
+LNA's stage schematics place, at the sizes that the sizing study chose. EDGES draws each record's fields
 at their least and greatest values and at values between, so that sign-off judges the whole range that a
 record accepts. `python3 -m gamlay.cells` prints every name for the Makefile, and with --extracted the
 cells whose extracted netlist is gamlay's own.
@@ -72,9 +73,13 @@ EDGES = {
     "stub_pin": Stub(length=300.0, width=6.0, ground="pin", ring_width=1.0),
 }
 
+STAGES = {
+    "stage1_core": CascodeCore(nx=6),
+}
+
 TILE = "prims_abut"
 
-CELLS = {**PRIMITIVES, **COILS, **EDGES, TILE: AbutmentTile(tuple(PRIMITIVES.items()))}
+CELLS = {**PRIMITIVES, **COILS, **STAGES, **EDGES, TILE: AbutmentTile(tuple(PRIMITIVES.items()))}
 
 # Magic can't extract an inductor, so these cells' extracted netlists are gamlay's own
 EXTRACTED = [name for name, record in CELLS.items() if isinstance(record, (Inductor, Stub))]

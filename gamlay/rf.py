@@ -1,13 +1,21 @@
-"""RF figures of the benches: noise figures with the source at 290 K, and two-port gain, stability and noise.
+"""RF figures of the benches: noise figures with the source at 290 K, two-port gain, stability and noise, and
+the band figures of a sweep.
 
 ngspice gives every resistor the circuit's temperature, the source's too, while a noise figure is defined
 with the source at 290 K. A `.noise` bench therefore makes its source resistor noiseless, and
 noise_figure_db adds the source's noise at 290 K to the input-referred noise that ngspice prints. The
 noise figure, NFmin and Rn of `.sp` noise are ngspice's two-port noise referred to a source at the
 circuit's temperature, so refer_sp_figure_db and refer_sp_resistance scale the excess noise by T/290 K.
+Band figures are read from the Touchstone file that ngspice's wrs2p writes, and a band is judged only on a
+sweep that holds a point at each of its edges.
 """
 
+import io
 import math
+from pathlib import Path
+
+import numpy
+import skrf
 
 from gamlay.noise import to_db, to_linear
 from gamlay.record import is_number
@@ -15,6 +23,8 @@ from gamlay.record import is_number
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
 ZERO_CELSIUS = 273.15
+FREQUENCY_TOLERANCE = 1e-6
+TOUCHSTONE_COLUMNS = 9
 
 
 class RfError(ValueError):
@@ -163,9 +173,248 @@ def noise_figures(text, source_ohm):
     return [(frequency, noise_figure_db(values[0], source_ohm)) for frequency, values in read_wrdata(text, 1)]
 
 
-def at_frequency(rows, frequency, tolerance=1e-6):
+def at_frequency(rows, frequency, tolerance=FREQUENCY_TOLERANCE):
     """The values of the row at frequency, within a relative tolerance."""
     for scale, values in rows:
         if abs(scale - frequency) <= tolerance * frequency:
             return values
     raise RfError(f"no row at {frequency:g} Hz")
+
+
+# Touchstone two-ports from ngspice's wrs2p
+
+def rising(frequencies, name):
+    for previous, following in zip(frequencies, frequencies[1:]):
+        if not following > previous:
+            raise RfError(f"{name}: frequencies do not rise: {previous:g} then {following:g}")
+
+
+def touchstone_frequencies(text, name):
+    """The frequencies of a two-port Touchstone 1 text, in the file's unit.
+
+    The option line is required, because without it Touchstone's default unit is GHz and a file that lost
+    its first lines would read 1e9 times too high. Every data line must hold exactly the nine finite numbers
+    of one frequency. Noise data is not read.
+    """
+    if not text.strip():
+        raise RfError(f"{name}: empty")
+    options = 0
+    frequencies = []
+    for number, line in enumerate(text.splitlines(), 1):
+        content = line.partition("!")[0].strip()
+        if not content:
+            continue
+        if content.startswith("#"):
+            options += 1
+            if options > 1 or frequencies:
+                raise RfError(f"{name} line {number}: a second option line: {content!r}")
+            continue
+        if not options:
+            raise RfError(f"{name} line {number}: data before the option line: {content!r}")
+        fields = content.split()
+        if len(fields) != TOUCHSTONE_COLUMNS:
+            raise RfError(f"{name} line {number}: {len(fields)} columns, expected {TOUCHSTONE_COLUMNS}: {content!r}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RfError(f"{name} line {number}: not numbers: {content!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise RfError(f"{name} line {number}: a value is not finite: {content!r}")
+        frequencies.append(values[0])
+
+    if len(frequencies) < 2:
+        raise RfError(f"{name}: a sweep needs 2 points or more, and the file holds {len(frequencies)}")
+    if frequencies[0] < 0:
+        raise RfError(f"{name}: a negative frequency {frequencies[0]:g}")
+    rising(frequencies, name)
+    return frequencies
+
+
+def read_network(path):
+    """The skrf two-port of a Touchstone 1 file (.s2p), such as ngspice's wrs2p writes.
+
+    The text is checked line by line before skrf reads it, because skrf accepts a file without data points,
+    NaN and infinite values, and takes a falling frequency for the start of noise data. skrf is given the
+    text rather than the path, because with a path it first tries to unpickle the file.
+    """
+    path = Path(path)
+    if path.suffix.lower() != ".s2p":
+        raise RfError(f"{path}: a two-port Touchstone file must be named .s2p")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RfError(f"{path}: cannot be read: {error}") from None
+    frequencies = touchstone_frequencies(text, path)
+
+    stream = io.StringIO(text)
+    stream.name = path.name
+    try:
+        network = skrf.Network(stream)
+    except Exception as error:
+        raise RfError(f"{path}: skrf cannot read it: {error}") from error
+    if network.nports != 2 or network.s.shape != (len(frequencies), 2, 2):
+        raise RfError(f"{path}: skrf read parameters of shape {network.s.shape} from {len(frequencies)} two-port lines")
+    scattering(network)
+    rising(network.f, path)
+    return network
+
+
+# band figures of a two-port
+
+def scattering(network):
+    """S11, S12, S21 and S22 of a two-port, each over the sweep."""
+    if network.nports != 2:
+        raise RfError(f"{network.name}: {network.nports} ports, not a two-port")
+    if not len(network.f):
+        raise RfError(f"{network.name}: no swept points")
+    s = network.s
+    if not numpy.all(numpy.isfinite(s)):
+        raise RfError(f"{network.name}: an S-parameter is not finite")
+    return s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+
+
+def magnitude_db(values):
+    with numpy.errstate(divide="ignore"):
+        return 20.0 * numpy.log10(numpy.abs(values))
+
+
+def sweep_index(frequencies, frequency):
+    """The index of the swept point at frequency, within FREQUENCY_TOLERANCE. There is no interpolation."""
+    frequency = positive("frequency", frequency)
+    offsets = numpy.abs(numpy.asarray(frequencies, dtype=float) - frequency)
+    matches = numpy.flatnonzero(offsets <= FREQUENCY_TOLERANCE * frequency)
+    if not len(matches):
+        raise RfError(f"no swept point at {frequency:g} Hz")
+    return int(matches[0])
+
+
+def band_span(frequencies, low, high):
+    """The slice of a rising sweep from low to high inclusive.
+
+    The sweep must hold a point at each edge, so that a band is never judged on fewer points than it claims.
+    """
+    low = positive("the band's low edge", low)
+    high = positive("the band's high edge", high)
+    if high < low:
+        raise RfError(f"the band runs backwards, from {low:g} to {high:g} Hz")
+    rising(frequencies, "sweep")
+    return slice(sweep_index(frequencies, low), sweep_index(frequencies, high) + 1)
+
+
+def band(network, low, high):
+    return network[band_span(network.f, low, high)]
+
+
+def extreme(values, frequencies, greatest):
+    """The greatest or least value and its frequency, as (value, frequency).
+
+    numpy's argmax and argmin take the first of equal values, so a tie takes the lowest frequency.
+    """
+    values = numpy.asarray(values, dtype=float)
+    if numpy.isnan(values).any():
+        raise RfError("a figure is not a number")
+    index = int(numpy.argmax(values) if greatest else numpy.argmin(values))
+    return float(values[index]), float(frequencies[index])
+
+
+def s21_db_at(network, frequency):
+    """|S21| in dB at the swept point at frequency."""
+    _, _, s21, _ = scattering(network)
+    return float(magnitude_db(s21)[sweep_index(network.f, frequency)])
+
+
+def greatest_s11_db(network, low, high):
+    """The greatest |S11| in dB from low to high inclusive, as (dB, frequency). A tie takes the lowest frequency."""
+    part = band(network, low, high)
+    s11, _, _, _ = scattering(part)
+    return extreme(magnitude_db(s11), part.f, greatest=True)
+
+
+def greatest_s22_db(network, low, high):
+    """The greatest |S22| in dB from low to high inclusive, as (dB, frequency). A tie takes the lowest frequency."""
+    part = band(network, low, high)
+    _, _, _, s22 = scattering(part)
+    return extreme(magnitude_db(s22), part.f, greatest=True)
+
+
+def least_s21_db(network, low, high):
+    """The least |S21| in dB from low to high inclusive, as (dB, frequency). A tie takes the lowest frequency."""
+    part = band(network, low, high)
+    _, _, s21, _ = scattering(part)
+    return extreme(magnitude_db(s21), part.f, greatest=False)
+
+
+def s21_peak(network):
+    """The peak of |S21| over the whole sweep, as (frequency, dB). A tie takes the lowest frequency."""
+    _, _, s21, _ = scattering(network)
+    gain, frequency = extreme(magnitude_db(s21), network.f, greatest=True)
+    return frequency, gain
+
+
+def s21_droop_db(network, low, high):
+    """The peak |S21| of the whole sweep less the least |S21| from low to high, in dB.
+
+    The peak may lie outside the band, so a gain that peaks off band and droops into it is not flat.
+    """
+    _, peak = s21_peak(network)
+    least, _ = least_s21_db(network, low, high)
+    return peak - least
+
+
+# stability over a sweep
+
+def rollett_k(network):
+    """Rollett's K at every swept point."""
+    _, s12, s21, _ = scattering(network)
+    unbounded = numpy.flatnonzero(s12 * s21 == 0)
+    if len(unbounded):
+        raise RfError(f"S12 S21 is 0 at {network.f[unbounded[0]]:g} Hz, so K is unbounded")
+    return numpy.array(network.stability, dtype=float)
+
+
+def edwards_sinsky_mu(network):
+    """Edwards and Sinsky's mu at every swept point, (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)."""
+    s11, s12, s21, s22 = scattering(network)
+    delta = s11 * s22 - s12 * s21
+    denominator = numpy.abs(s22 - delta * numpy.conj(s11)) + numpy.abs(s12 * s21)
+    unbounded = numpy.flatnonzero(denominator == 0)
+    if len(unbounded):
+        raise RfError(f"S22 and S12 S21 are 0 at {network.f[unbounded[0]]:g} Hz, so mu is unbounded")
+    return (1 - numpy.abs(s11) ** 2) / denominator
+
+
+def least_k(network, low, high):
+    """The least K from low to high inclusive, as (K, frequency). A tie takes the lowest frequency."""
+    part = band(network, low, high)
+    return extreme(rollett_k(part), part.f, greatest=False)
+
+
+def least_mu(network, low, high):
+    """The least mu from low to high inclusive, as (mu, frequency). A tie takes the lowest frequency."""
+    part = band(network, low, high)
+    return extreme(edwards_sinsky_mu(part), part.f, greatest=False)
+
+
+# band noise figure of .sp noise
+
+def real_figure(frequency, values):
+    """The one value of a row of the NF vector. wrdata writes NF as complex, with no imaginary part."""
+    if len(values) != 1:
+        raise RfError(f"{frequency:g} Hz: {len(values)} values, expected the one of NF")
+    figure = values[0]
+    if isinstance(figure, complex):
+        if figure.imag != 0:
+            raise RfError(f"{frequency:g} Hz: the noise figure {figure!r} has an imaginary part")
+        figure = figure.real
+    return figure
+
+
+def greatest_nf_db(rows, temp_c, low, high):
+    """The greatest `.sp` noise figure from low to high inclusive, referred to 290 K, as (dB, frequency).
+
+    rows are read_wrdata's rows of the NF vector of a circuit at temp_c. A tie takes the lowest frequency.
+    """
+    frequencies = [frequency for frequency, _ in rows]
+    span = band_span(frequencies, low, high)
+    figures = [refer_sp_figure_db(real_figure(frequency, values), temp_c) for frequency, values in rows[span]]
+    return extreme(figures, frequencies[span], greatest=True)

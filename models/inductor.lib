@@ -100,3 +100,55 @@ Llpass9 n20 LB {lpass9}
 C1 LA SUB {shunt*cshunt/2}
 C2 LB SUB {shunt*cshunt/2}
 .ends inductor
+
+* A and B are the lead's ends and SUB the substrate under it
+.subckt lead A B SUB l=20e-6 w=6e-6
+.param lbar = {1.2566370614359173e-06/(2*3.141592653589793)*l*(ln(2*l/(w + 3e-06)) + 0.5 + 0.2235*(w + 3e-06)/l)}
+.param rtop = {0.011*l/w}
+.param cshunt = {3.6300810311287506e-11*l*(1.15*w/1.1229999999999998e-05 + 2.80*pow(3e-06/1.1229999999999998e-05, 0.222))}
+.param rtop0 = {0.2222883674080416*rtop}
+.param ltop0 = {rtop0/583568124.6702828}
+.param rtop1 = {0.13371646907062792*rtop}
+.param ltop1 = {rtop1/1845404443.8311913}
+.param rtop2 = {0.32796936689109146*rtop}
+.param ltop2 = {rtop2/5835681246.702828}
+.param rtop3 = {0.6477303250997661*rtop}
+.param ltop3 = {rtop3/18454044438.31191}
+.param rtop4 = {1.4159730576595653*rtop}
+.param ltop4 = {rtop4/58356812467.02828}
+.param rtop5 = {2.8991879651429673*rtop}
+.param ltop5 = {rtop5/184540444383.1191}
+.param rtop6 = {5.208481037315397*rtop}
+.param ltop6 = {rtop6/583568124670.2828}
+.param rtop7 = {9.156323581852984*rtop}
+.param ltop7 = {rtop7/1845404443831.1912}
+.param rtop8 = {16.59952012375546*rtop}
+.param ltop8 = {rtop8/5835681246702.828}
+.param rtop9 = {35.19238696155*rtop}
+.param ltop9 = {rtop9/18454044438311.91}
+.param lmain = {lbar - (ltop0/417330.5272068336 + ltop1/41733.95272068336 + ltop2/4174.295272068337 + ltop3/418.32952720683375 + ltop4/42.732952720683365 + ltop5/5.173295272068336 + ltop6/1.4173295272068338 + ltop7/1.0417329527206833 + ltop8/1.0041732952720683 + ltop9/1.0004173295272067)}
+R0 A n0 {rtop}
+L0 n0 n1 {lmain}
+Rrtop0 n1 n2 {rtop0}
+Lltop0 n1 n2 {ltop0}
+Rrtop1 n2 n3 {rtop1}
+Lltop1 n2 n3 {ltop1}
+Rrtop2 n3 n4 {rtop2}
+Lltop2 n3 n4 {ltop2}
+Rrtop3 n4 n5 {rtop3}
+Lltop3 n4 n5 {ltop3}
+Rrtop4 n5 n6 {rtop4}
+Lltop4 n5 n6 {ltop4}
+Rrtop5 n6 n7 {rtop5}
+Lltop5 n6 n7 {ltop5}
+Rrtop6 n7 n8 {rtop6}
+Lltop6 n7 n8 {ltop6}
+Rrtop7 n8 n9 {rtop7}
+Lltop7 n8 n9 {ltop7}
+Rrtop8 n9 n10 {rtop8}
+Lltop8 n9 n10 {ltop8}
+Rrtop9 n10 B {rtop9}
+Lltop9 n10 B {ltop9}
+C1 A SUB {cshunt/2}
+C2 B SUB {cshunt/2}
+.ends lead

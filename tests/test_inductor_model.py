@@ -8,7 +8,7 @@ from gamlay.build import write_gds
 from gamlay.cells import COILS
 from gamlay.extract import netlist, run_deck
 from gamlay.inductor import library, model
-from gamlay.inductor.model import MU0, Model, crowding, current_sheet, skin_frequency
+from gamlay.inductor.model import MU0, Lead, Model, crowding, current_sheet, skin_frequency
 from gamlay.inductor.neumann import Segment, path_inductance
 from gamlay.inductor.readback import coils
 from gamlay.inductor.stack import read_stack, stack
@@ -216,3 +216,40 @@ def test_the_coils_noise_is_4ktr_of_its_resistance(temperature, tmp_path):
     density = printed(output, "density")
     resistance = Model(6.0, 2.0, 40.0, 1).port(60e9).real
     assert density**2 == pytest.approx(4 * BOLTZMANN * (temperature + 273.15) * resistance, rel=0.01)
+
+
+# the lead
+
+def test_a_leads_inductance_is_the_strip_formula_worked_by_hand():
+    # Grover's bar of 50 by 6 by 3 um in cm and uH: 0.002 l (ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l)
+    length, across = 50e-4, (6 + 3) * 1e-4
+    hand = 0.002 * length * (math.log(2 * length / across) + 0.5 + 0.2235 * across / length) * 1e-6
+    assert hand == pytest.approx(29.48e-12, abs=0.01e-12)
+    assert Lead(50.0, 6.0).inductance == pytest.approx(hand, rel=1e-6)
+
+
+def test_a_longer_or_narrower_lead_has_more_inductance_and_loss():
+    base = Lead(20.0, 6.0)
+    for other in (Lead(30.0, 6.0), Lead(20.0, 4.0)):
+        assert other.inductance > base.inductance
+        assert other.series(60e9).real > base.series(60e9).real
+
+
+@pytest.mark.parametrize("length, width", [(0.0, 6.0), (20.0, -1.0), (20.0, "6"), (True, 6.0)])
+def test_a_lead_refuses_a_length_or_width_that_is_not_a_positive_number(length, width):
+    with pytest.raises(ValueError, match="positive number"):
+        Lead(length, width)
+
+
+def test_the_leads_subcircuit_agrees_with_the_python_model(tmp_path):
+    frequencies = (1e9, 60e9, 200e9)
+    deck = impedance_deck("", "Xdut la 0 0 lead l=30e-6 w=6e-6", frequencies)
+    output = run(deck, tmp_path)
+    lead = Lead(30.0, 6.0)
+    for index, frequency in enumerate(frequencies):
+        simulated = complex(printed(output, f"zr{index}"), printed(output, f"zi{index}"))
+        series = lead.series(frequency)
+        expected = 1 / (1 / series + complex(0, 2 * math.pi * frequency * lead.shunt / 2))
+        assert simulated == pytest.approx(expected, rel=1e-3)
+    # at 60 GHz a 30 um lead of 6 um is about 16 pH, and its loss a few tenths of an ohm
+    assert lead.series(60e9).imag / (2 * math.pi * 60e9) == pytest.approx(16e-12, rel=0.1)

@@ -22,6 +22,7 @@ from gamlay.xschem import Device
 
 MODEL = "inductor"
 SYMBOL = "gamlay_inductor.sym"
+LEAD_SYMBOL = "gamlay_lead.sym"
 # the text that the kit's LVS deck takes as an inductor2 in the IND marker
 MARKER_TEXT = "inductor2"
 
@@ -56,6 +57,13 @@ def inductor_symbol():
     line = "@spiceprefix@name @pinlist @model w=@w s=@s d=@d nr_r=@nr_r"
     template = "name=L1 model=inductor spiceprefix=X w=6e-6 s=2e-6 d=40e-6 nr_r=1"
     return xschem.symbol(MODEL, ("LA", "LB", "SUB"), kind="inductor", line=line, template=template)
+
+
+def lead_symbol():
+    """gamlay's xschem symbol of a straight TopMetal2 lead, simulated by the lead subcircuit of the coil model."""
+    line = "@spiceprefix@name @pinlist lead l=@l w=@w"
+    template = "name=W1 spiceprefix=X l=20e-6 w=6e-6"
+    return xschem.symbol("lead", ("A", "B", "SUB"), kind="inductor", line=line, template=template)
 
 
 def up_to(value, step):

@@ -1,17 +1,29 @@
-"""Writes models/inductor.lib, the SPICE subcircuit of the coil model, from gamlay.inductor.model's formulas.
+"""Writes models/inductor.lib, the SPICE subcircuits of the coil and lead models, from gamlay.inductor.model.
 
-The subcircuit takes the parameters that the kit's LVS deck extracts (w, s, d in metres and nr_r), and
-shunt, which an extraction that writes the shunt capacitance as capacitors of its own sets to 0.
+The coil's subcircuit takes the parameters that the kit's LVS deck extracts (w, s, d in metres and nr_r),
+and shunt, which an extraction that writes the shunt capacitance as capacitors of its own sets to 0. The
+lead's takes its length l and width w in metres.
 """
 
 import argparse
 import sys
 from pathlib import Path
 
-from gamlay.inductor.model import formulas, section_names
+from gamlay.inductor.model import METALS, formulas, lead_formulas, section_names
 
 FIRST_LINE = "* models/inductor.lib, written by `python3 -m gamlay.inductor.library` from gamlay's coil model; do not edit"
 DEFAULTS = "w=6e-6 s=2e-6 d=40e-6 nr_r=1 shunt=1"
+LEAD_DEFAULTS = "l=20e-6 w=6e-6"
+
+
+def ladder_lines(sections, start, end):
+    """Each section's resistor and inductor in parallel, from node n{start} on, the last one to end."""
+    lines = []
+    for index, (resistor, inductor) in enumerate(sections, start):
+        last = end if index == start + len(sections) - 1 else f"n{index + 1}"
+        lines.append(f"R{resistor} n{index} {last} {{{resistor}}}")
+        lines.append(f"L{inductor} n{index} {last} {{{inductor}}}")
+    return lines
 
 
 def text():
@@ -24,12 +36,19 @@ def text():
 
     # DC resistance and main inductance, then the skin-effect ladder
     lines += ["R0 LA n0 {rdc}", "L0 n0 n1 {lmain}"]
-    sections = section_names()
-    for index, (resistor, inductor) in enumerate(sections, 1):
-        end = "LB" if index == len(sections) else f"n{index + 1}"
-        lines.append(f"R{resistor} n{index} {end} {{{resistor}}}")
-        lines.append(f"L{inductor} n{index} {end} {{{inductor}}}")
+    lines += ladder_lines(section_names(), 1, "LB")
     lines += ["C1 LA SUB {shunt*cshunt/2}", "C2 LB SUB {shunt*cshunt/2}", ".ends inductor"]
+
+    # a lead from a coil to the circuit, drawn as a straight TopMetal2 strip
+    lines += [
+        "",
+        "* A and B are the lead's ends and SUB the substrate under it",
+        f".subckt lead A B SUB {LEAD_DEFAULTS}",
+    ]
+    lines += [f".param {name} = {{{formula}}}" for name, formula in lead_formulas()]
+    lines += ["R0 A n0 {rtop}", "L0 n0 n1 {lmain}"]
+    lines += ladder_lines(section_names(METALS[:1]), 1, "B")
+    lines += ["C1 A SUB {cshunt/2}", "C2 B SUB {cshunt/2}", ".ends lead"]
     return "\n".join(lines) + "\n"
 
 

@@ -51,6 +51,13 @@ FORMULAS = (
     ("cshunt", "{epsilon}*track*(1.15*w/{height} + 2.80*pow({thickness}/{height}, 0.222))"),
 )
 
+# a straight TopMetal2 lead of length l and width w: Rosa's bar inductance, the strip's loss and shunt C
+LEAD_FORMULAS = (
+    ("lbar", "{mu0}/(2*{pi})*l*(ln(2*l/(w + {thickness})) + 0.5 + 0.2235*(w + {thickness})/l)"),
+    ("rtop", "{sheet2}*l/w"),
+    ("cshunt", "{epsilon}*l*(1.15*w/{height} + 2.80*pow({thickness}/{height}, 0.222))"),
+)
+
 
 @cache
 def constants():
@@ -58,7 +65,7 @@ def constants():
     kit = stack()
     top2, top1 = kit.conductor("TopMetal2"), kit.conductor("TopMetal1")
     return {
-        "k1": WHEELER[0], "k2": WHEELER[1], "mu0": MU0, "tan": math.tan(math.pi / 8), "root2": math.sqrt(2.0),
+        "k1": WHEELER[0], "k2": WHEELER[1], "mu0": MU0, "pi": math.pi, "tan": math.tan(math.pi / 8), "root2": math.sqrt(2.0),
         "size": rule("TV2.a") * 1e-6, "space": rule("TV2.b") * 1e-6,
         "enclosure": max(rule("TV2.c"), rule("TV2.d")) * 1e-6, "floor": FLOOR,
         "sheet2": top2.sheet, "sheet1": top1.sheet, "via": kit.via("TopVia2"),
@@ -123,40 +130,62 @@ def least_squares(rows, values):
     return solution
 
 
-def section_names():
+def section_names(metals=METALS):
     """(resistor, inductor) parameter names of each ladder section, TopMetal2's first."""
-    return [(f"r{short}{k}", f"l{short}{k}") for short, _ in METALS for k in range(len(CORNERS))]
+    return [(f"r{short}{k}", f"l{short}{k}") for short, _ in metals for k in range(len(CORNERS))]
 
 
-@cache
-def formulas():
-    """FORMULAS and the ladder's sections, each as (name, expression) with the kit's numbers written in."""
+def with_ladder(own, metals, total):
+    """own formulas, the ladder's sections of each metal, and lmain: total less the ladder's own inductance."""
     numbers = {key: repr(value) for key, value in constants().items()}
-    lines = [(name, formula.format(**numbers)) for name, formula in FORMULAS]
+    lines = [(name, formula.format(**numbers)) for name, formula in own]
     internal = []
-    names = iter(section_names())
-    for short, metal in METALS:
+    names = iter(section_names(metals))
+    for short, metal in metals:
         for share, multiple in zip(ladder(), CORNERS):
             corner = multiple * skin_frequency(metal)
             resistor, inductor = next(names)
             lines.append((resistor, f"{share!r}*r{short}"))
             lines.append((inductor, f"{resistor}/{2 * math.pi * corner!r}"))
             internal.append(f"{inductor}/{1 + (REFERENCE / corner) ** 2!r}")
-    lines.append(("lmain", "lcoil - (" + " + ".join(internal) + ")"))
+    lines.append(("lmain", f"{total} - (" + " + ".join(internal) + ")"))
     return tuple(lines)
 
 
 @cache
-def compiled():
-    return tuple((name, compile(formula, name, "eval")) for name, formula in formulas())
+def formulas():
+    """FORMULAS and the ladder's sections, each as (name, expression) with the kit's numbers written in."""
+    return with_ladder(FORMULAS, METALS, "lcoil")
+
+
+@cache
+def lead_formulas():
+    """LEAD_FORMULAS and the TopMetal2 ladder, as formulas() gives them for a coil."""
+    return with_ladder(LEAD_FORMULAS, METALS[:1], "lbar")
+
+
+@cache
+def compiled(kind="coil"):
+    lines = formulas() if kind == "coil" else lead_formulas()
+    return tuple((name, compile(formula, name, "eval")) for name, formula in lines)
+
+
+FUNCTIONS = {"__builtins__": {}, "max": max, "floor": math.floor, "pow": math.pow, "sqrt": math.sqrt, "ln": math.log}
 
 
 def evaluate(w, s, d, nr_r):
     """Every quantity of formulas() for a coil, with w, s and d in metres."""
     scope = {"w": w, "s": s, "d": d, "nr_r": nr_r}
-    functions = {"__builtins__": {}, "max": max, "floor": math.floor, "pow": math.pow, "sqrt": math.sqrt}
     for name, code in compiled():
-        scope[name] = eval(code, functions, scope)
+        scope[name] = eval(code, FUNCTIONS, scope)
+    return scope
+
+
+def evaluate_lead(length, width):
+    """Every quantity of lead_formulas() for a lead of length and width in metres."""
+    scope = {"l": length, "w": width}
+    for name, code in compiled("lead"):
+        scope[name] = eval(code, FUNCTIONS, scope)
     return scope
 
 
@@ -216,6 +245,42 @@ class Model:
             return series
         admittance = complex(0, 2 * math.pi * frequency * self.shunt / 2)
         return 1 / (1 / series + admittance)
+
+
+@dataclass(frozen=True)
+class Lead:
+    """A straight TopMetal2 lead from a coil to the circuit; lengths in um."""
+
+    length: float
+    width: float
+
+    def __post_init__(self):
+        for field in ("length", "width"):
+            value = getattr(self, field)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise ValueError(f"a lead's {field} must be a positive number of um, not {value!r}")
+
+    @cached_property
+    def values(self):
+        return evaluate_lead(self.length * 1e-6, self.width * 1e-6)
+
+    @property
+    def inductance(self):
+        """Rosa's inductance of the bar in H."""
+        return self.values["lbar"]
+
+    @property
+    def shunt(self):
+        return self.values["cshunt"]
+
+    def series(self, frequency):
+        omega = 2 * math.pi * frequency
+        values = self.values
+        impedance = complex(values["rtop"], omega * values["lmain"])
+        for resistor, inductor in section_names(METALS[:1]):
+            branch = complex(0, omega * values[inductor])
+            impedance += values[resistor] * branch / (values[resistor] + branch)
+        return impedance
 
 
 def current_sheet(width, spacing, inner, turns):
