@@ -134,6 +134,20 @@ def unity_frequency(points):
 
 # ngspice output
 
+def finite_numbers(content, count, place):
+    """The count finite numbers of one line of data; place names the line in the error."""
+    fields = content.split()
+    if len(fields) != count:
+        raise RfError(f"{place}: {len(fields)} columns, expected {count}: {content!r}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise RfError(f"{place}: not numbers: {content!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise RfError(f"{place}: a value is not finite: {content!r}")
+    return values
+
+
 def read_wrdata(text, vectors, complex_values=False):
     """Rows of ngspice's wrdata of `vectors` vectors: (frequency, [values]).
 
@@ -145,15 +159,7 @@ def read_wrdata(text, vectors, complex_values=False):
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
-        fields = line.split()
-        if len(fields) != vectors * width:
-            raise RfError(f"line {number}: {len(fields)} columns, expected {vectors * width}: {line.strip()!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RfError(f"line {number}: not numbers: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RfError(f"line {number}: a value is not finite: {line.strip()!r}")
+        values = finite_numbers(line.strip(), vectors * width, f"line {number}")
         scales = values[::width]
         if any(scale != scales[0] for scale in scales):
             raise RfError(f"line {number}: the vectors are on different frequencies: {line.strip()!r}")
@@ -211,16 +217,7 @@ def touchstone_frequencies(text, name):
             continue
         if not options:
             raise RfError(f"{name} line {number}: data before the option line: {content!r}")
-        fields = content.split()
-        if len(fields) != TOUCHSTONE_COLUMNS:
-            raise RfError(f"{name} line {number}: {len(fields)} columns, expected {TOUCHSTONE_COLUMNS}: {content!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RfError(f"{name} line {number}: not numbers: {content!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RfError(f"{name} line {number}: a value is not finite: {content!r}")
-        frequencies.append(values[0])
+        frequencies.append(finite_numbers(content, TOUCHSTONE_COLUMNS, f"{name} line {number}")[0])
 
     if len(frequencies) < 2:
         raise RfError(f"{name}: a sweep needs 2 points or more, and the file holds {len(frequencies)}")

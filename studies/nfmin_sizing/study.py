@@ -9,7 +9,6 @@ is printed with them.
     python3 -m studies.nfmin_sizing.study BUILD REPORT [--jobs N]
 """
 
-import argparse
 import csv
 import math
 import os
@@ -23,6 +22,7 @@ from gamlay import ngspice, sizing
 from gamlay.build import write_views
 from gamlay.cascode import CascodeCore
 from gamlay.kit import KIT, pdk_root
+from studies import arguments
 from studies.nfmin_sizing import summary
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -219,20 +219,13 @@ def write_csv(path, points):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m studies.nfmin_sizing.study")
-    parser.add_argument("build", type=Path)
-    parser.add_argument("report", type=Path)
-    parser.add_argument("--jobs", type=int, default=2)
-    args = parser.parse_args(argv)
-    build, report = args.build.resolve(), args.report.resolve()
-    build.mkdir(parents=True, exist_ok=True)
-    report.mkdir(parents=True, exist_ok=True)
+    build, report, jobs = arguments("python3 -m studies.nfmin_sizing.study", argv)
 
     draw(build)
     netlist(build)
     extract(build)
-    bare = bare_runs(build, args.jobs)
-    degenerated, ratios = degenerated_runs(build, bare, args.jobs)
+    bare = bare_runs(build, jobs)
+    degenerated, ratios = degenerated_runs(build, bare, jobs)
     write_csv(build / "bare.csv", bare)
     write_csv(build / "degenerated.csv", degenerated)
     summary.write(report, bare, degenerated, ratios)

@@ -9,7 +9,6 @@ values drawn in the schematic, and the figures of the report come from the schem
     python3 -m studies.stage1.study BUILD REPORT [--jobs N]
 """
 
-import argparse
 import math
 import re
 import sys
@@ -22,6 +21,7 @@ from gamlay import ngspice, rf, sizing
 from gamlay.inductor.coil import Inductor
 from gamlay.inductor.model import Lead, Model
 from gamlay.noise import cascade_nf_db
+from studies import arguments
 from studies.nfmin_sizing import study as nfmin
 from studies.stage1 import summary
 
@@ -153,15 +153,7 @@ def path_inductance(netlist, name, inner=None):
 
 def scaled_inner(netlist, name, factor):
     """The coil's inner diameter in um that scales the inductance of coil and leads by factor."""
-    target = factor * path_inductance(netlist, name)
-    low, high = 1.0, 400.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        if path_inductance(netlist, name, middle) < target:
-            low = middle
-        else:
-            high = middle
-    return drawable(netlist, name, round((low + high) / 2, 2))
+    return inner_for(netlist, name, factor * path_inductance(netlist, name), step=0.01)
 
 
 def drawable(netlist, name, inner):
@@ -313,8 +305,8 @@ def match_by_resistance(runner, netlist):
     return netlist, rows
 
 
-def inner_for(netlist, name, inductance):
-    """The coil's inner diameter in um, on the drawing steps, whose coil and leads have inductance."""
+def inner_for(netlist, name, inductance, step=STEP):
+    """The coil's inner diameter in um, on steps of step, whose coil and leads have inductance."""
     low, high = 1.0, 400.0
     for _ in range(60):
         middle = (low + high) / 2
@@ -322,7 +314,7 @@ def inner_for(netlist, name, inductance):
             low = middle
         else:
             high = middle
-    return drawable(netlist, name, on_steps((low + high) / 2))
+    return drawable(netlist, name, round(round((low + high) / 2 / step) * step, 2))
 
 
 def match_input(runner, netlist, ft):
@@ -419,15 +411,8 @@ def budget(figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m studies.stage1.study")
-    parser.add_argument("build", type=Path)
-    parser.add_argument("report", type=Path)
-    parser.add_argument("--jobs", type=int, default=2)
-    args = parser.parse_args(argv)
-    build, report = args.build.resolve(), args.report.resolve()
-    build.mkdir(parents=True, exist_ok=True)
-    report.mkdir(parents=True, exist_ok=True)
-    runner = Runner(build, args.jobs)
+    build, report, jobs = arguments("python3 -m studies.stage1.study", argv)
+    runner = Runner(build, jobs)
 
     drawn = stage_netlist()
     first = runner.corners(drawn)

@@ -35,6 +35,7 @@ sign-off check and then `signoff/pending`.
 | ind_160ph | `Inductor(width=6.0, spacing=2.0, inner=67.08)` | a one-turn TopMetal2 coil of 160 pH |
 | ind_250ph | `Inductor(width=2.5, spacing=2.0, turns=2, inner=29.97)` | a two-turn coil of 250 pH with a TopMetal1 underpass |
 | stub_130ph | `Stub(length=202.83, width=6.0)` | a shorted stub of 130 pH, its far end on the guard ring |
+| stage1_core | `CascodeCore(nx=6)` | the LNA's stage-1 core, a CE and a CB npn13G2 of six emitters |
 
 Two cells are abutted by placing their outlines (the ring's outer edge, drawn on prBoundary) edge to
 edge, and their rings then merge. An inductor's ring lies at its keep-out and is open in its top side, so
@@ -58,13 +59,28 @@ ngspice gives a bench's source resistor the circuit's temperature, while a noise
 the source at 290 K. `gamlay.rf` therefore reads the noise figure of a `.noise` bench whose source
 resistor is noiseless (`noisy=0`) and adds the source's noise at 290 K itself, and it refers ngspice's
 `.sp` noise figure, NFmin and Rn to 290 K in the same way. It also gives the two-port figures (K, MAG or
-MSG, h21 and fT) that the studies read from S-parameters.
+MSG, h21 and fT) that the studies read from S-parameters, and the band figures of every LNA bench (S21
+at a frequency and its peak, the worst S11, S22 and NF over a band, the least K and mu), which it reads
+with scikit-rf from the Touchstone files that ngspice's `wrs2p` writes.
 
     make study-nfmin      # the sizing study, outside CI: tables and plots into doc/nfmin_sizing/
 
 The sizing study sweeps the cascode core's emitter count and current on its schematic and on its
 extraction by `signoff extract`, and chooses the stage sizes. It installs its plotting package from
 `studies/requirements.txt`, and `doc/nfmin_sizing.md` describes the choice.
+
+## The LNA's stages
+
+Each stage of the LNA is a schematic drawn in xschem from gamlay's cells and the kit's devices, and
+`make stages` netlists it into `build/stages/` as a subcircuit. Its coils are gamlay inductors, and each
+meets its circuit through a lead, a straight TopMetal2 strip that the `lead` subcircuit of
+`models/inductor.lib` models.
+
+    make study-stage1     # the stage-1 study, outside CI: tables and plots into doc/stage1/
+
+`xschem/stage1.sch` is the noise-matched input stage. The study chooses its input match, its output and
+its stabilising resistors, checks that the schematic holds the choice, and records it at the three
+corners. `doc/stage1.md` describes the stage and its figures.
 
 ## Repository
 
@@ -73,7 +89,7 @@ extraction by `signoff extract`, and chooses the stage sizes. It installs its pl
 | `gamlay/` | the Python package: records, drawing, xschem views, readback, bench post scripts, RF figures, cascade noise, the sizing choice, own extraction |
 | `gamlay/inductor/` | TopMetal2 coils and stubs: their shape, records, read-back, model, coupling and report |
 | `models/` | `inductor.lib`, the coil model's subcircuit, written by `make update-models` |
-| `xschem/` | testbenches |
+| `xschem/` | the LNA's stage schematics and symbols, and testbenches |
 | `benches/` | ngspice decks netlisted from the testbenches (`make update-benches` renews them) |
 | `scripts/` | the Magic script that writes LEF |
 | `studies/` | studies run outside CI, each with its bench and the code that writes its report |
