@@ -5,7 +5,7 @@ noise matched with an emitter inductor Le and one series input inductor Lin. Its
 a shunt inductor to a decoupled supply, and a series cmim matches it to a 50 ohm port. That port stands in
 for stage 2's input, which the stagger tuning puts in its place. The schematic is `xschem/stage1.sch`, and
 `make stages` netlists it as the subcircuit `stage1` with the ports RFIN, RFOUT, VDD, VSS and IREF.
-Every figure below comes from `make study-stage1` on commit f44ca92, whose tables are in
+Every figure below comes from `make study-stage1` on commit 58e793c, whose tables are in
 `doc/stage1/tables.md`.
 
 ## The circuit
@@ -32,7 +32,7 @@ Every figure below comes from `make study-stage1` on commit f44ca92, whose table
 | output cap | `XCout`, cap_cmim | 3.4 by 3.4 um, 18 fF | series arm of the output match |
 | output resistor | `XRout`, rppd | 0.5 by 1.5 um, 0.91 kOhm to VSS | loads the output at low frequency |
 
-Resistor values are the kit's typical rppd values. The reference device is one emitter of the core's six,
+Resistor values are those of the value expression of the kit's rppd symbol. The reference device is one emitter of the core's six,
 so the stage runs at six times the reference current, 0.5 mA for the design's 3.0 mA. The resistor of six
 RB in the reference's base drops as much as RB does with the core's base current, so the two base-emitter
 voltages match and the ratio holds as beta runs from about 260 at slow_hot to over 2000 at fast_cold.
@@ -160,6 +160,6 @@ package stand-in and an ideal reference current. Each run prints the operating p
 noise from 57 to 66 GHz in 1 GHz steps and `.sp` from 1 to 200 GHz in 1 GHz steps, both written as
 Touchstone files that `gamlay.rf` reads with scikit-rf. The study changes instance parameters of the
 netlisted stage, runs one ngspice per variant and corner, each with one thread and in a folder of its
-own, and compares its choices with the values drawn in the schematic. In the run on f44ca92 every
-choice equals the drawing. `make study-stage1` took 1 minute 26 seconds with six workers, for 1188
+own, and compares its choices with the values drawn in the schematic. In the run on 58e793c every
+choice equals the drawing. `make study-stage1` took 1 minute 29 seconds with seven workers, for 1188
 runs.
