@@ -200,10 +200,12 @@ def test_k_of_a_unilateral_two_port_fails_and_mu_does_not(tmp_path):
         rf.rollett_k(network)
     with pytest.raises(rf.RfError, match="S12 S21 is 0"):
         rf.least_k(network, LOW, HIGH)
-    assert rf.least_k(network, HIGH, ABOVE)[0] == pytest.approx(rf.stability_k(*(AMPLIFIER[name] for name in ("s11", "s12", "s21", "s22"))))
+    by_hand = rf.stability_k(*(AMPLIFIER[name] for name in ("s11", "s12", "s21", "s22")))
+    assert rf.least_k(network, HIGH, ABOVE)[0] == pytest.approx(by_hand)
     assert rf.edwards_sinsky_mu(network)[2] == pytest.approx(10.0)
 
-    network = rf.read_network(write_touchstone(tmp_path / "unilateral.s2p", [(LOW, 0.1, 4, 0, 0), (HIGH, 0.1, 4, 0, 0)]))
+    rows = [(LOW, 0.1, 4, 0, 0), (HIGH, 0.1, 4, 0, 0)]
+    network = rf.read_network(write_touchstone(tmp_path / "unilateral.s2p", rows))
     with pytest.raises(rf.RfError, match="mu is unbounded"):
         rf.edwards_sinsky_mu(network)
 

@@ -65,7 +65,8 @@ def constants():
     kit = stack()
     top2, top1 = kit.conductor("TopMetal2"), kit.conductor("TopMetal1")
     return {
-        "k1": WHEELER[0], "k2": WHEELER[1], "mu0": MU0, "pi": math.pi, "tan": math.tan(math.pi / 8), "root2": math.sqrt(2.0),
+        "k1": WHEELER[0], "k2": WHEELER[1], "mu0": MU0, "pi": math.pi, "tan": math.tan(math.pi / 8),
+        "root2": math.sqrt(2.0),
         "size": rule("TV2.a") * 1e-6, "space": rule("TV2.b") * 1e-6,
         "enclosure": max(rule("TV2.c"), rule("TV2.d")) * 1e-6, "floor": FLOOR,
         "sheet2": top2.sheet, "sheet1": top1.sheet, "via": kit.via("TopVia2"),
@@ -189,6 +190,16 @@ def evaluate_lead(length, width):
     return scope
 
 
+def ladder_impedance(values, resistance, sections, frequency):
+    """The DC resistance values[resistance] and lmain in series with each ladder section's R and L in parallel."""
+    omega = 2 * math.pi * frequency
+    impedance = complex(values[resistance], omega * values["lmain"])
+    for resistor, inductor in sections:
+        branch = complex(0, omega * values[inductor])
+        impedance += values[resistor] * branch / (values[resistor] + branch)
+    return impedance
+
+
 @dataclass(frozen=True)
 class Model:
     """The model of one coil; lengths in um as the records give them."""
@@ -223,13 +234,7 @@ class Model:
 
     def series(self, frequency):
         """The series impedance from LA to LB in ohm, without the shunt capacitance."""
-        omega = 2 * math.pi * frequency
-        values = self.values
-        impedance = complex(values["rdc"], omega * values["lmain"])
-        for resistance, inductance in self.sections():
-            branch = complex(0, omega * inductance)
-            impedance += resistance * branch / (resistance + branch)
-        return impedance
+        return ladder_impedance(self.values, "rdc", section_names(), frequency)
 
     def resistance(self, frequency):
         return self.series(frequency).real
@@ -274,13 +279,8 @@ class Lead:
         return self.values["cshunt"]
 
     def series(self, frequency):
-        omega = 2 * math.pi * frequency
-        values = self.values
-        impedance = complex(values["rtop"], omega * values["lmain"])
-        for resistor, inductor in section_names(METALS[:1]):
-            branch = complex(0, omega * values[inductor])
-            impedance += values[resistor] * branch / (values[resistor] + branch)
-        return impedance
+        """The series impedance from A to B in ohm, without the shunt capacitance."""
+        return ladder_impedance(self.values, "rtop", section_names(METALS[:1]), frequency)
 
 
 def current_sheet(width, spacing, inner, turns):

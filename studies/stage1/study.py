@@ -252,12 +252,6 @@ def on_steps(value):
     return round(round(value / STEP) * STEP, 2)
 
 
-def sweep_coil(runner, netlist, name, inners, corner=DESIGN):
-    instance = COILS[name][1]
-    variants = [with_values(netlist, instance, d=um(d)) for d in inners]
-    return list(zip(inners, runner.many([(v, corner) for v in variants])))
-
-
 def crossing(points, value, target):
     """The inner diameter where value(figures) passes through target, by linear interpolation."""
     for (d1, f1), (d2, f2) in zip(points, points[1:]):
@@ -378,12 +372,6 @@ def choose_resistors(runner, netlist):
 CHOSEN = (("XLe", "d"), ("XLin", "d"), ("XLc", "d"), ("XCout", "w"), ("XRd1", "w"), ("XRp", "l"), ("XRout", "l"))
 
 
-def differences(drawn, chosen):
-    return [(instance, key, value_of(drawn, instance, key), value_of(chosen, instance, key))
-            for instance, key in CHOSEN
-            if not math.isclose(value_of(drawn, instance, key), value_of(chosen, instance, key), rel_tol=1e-6)]
-
-
 # the hand value and the budget
 
 def unity_frequency(runner, netlist, figures):
@@ -436,7 +424,7 @@ def main(argv=None):
     halved = runner.corners(with_emitters(drawn, 3))
 
     summary.write(report, summary.Study(
-        drawn=drawn, chosen=chosen, differences=differences(drawn, chosen), match=match,
+        drawn=drawn, chosen=chosen, match=match,
         output=output, resistors=resistors, results=results, sensitivity=sensitivity, halved=halved, ft=ft,
         le=path_inductance(drawn, "Le"), lin=path_inductance(drawn, "Lin"), budget=budget(results[DESIGN]),
         by_resistance=by_resistance, resistance=resistance, runs=runner.count,

@@ -17,7 +17,6 @@ from studies.stage1 import study as s  # noqa: E402
 class Study:
     drawn: str
     chosen: str
-    differences: list
     match: list
     output: list
     resistors: list
@@ -77,6 +76,10 @@ def resistor_rows(study):
     return rows
 
 
+def s11_db(figures, frequency):
+    return 20 * np.log10(abs(figures.s11[figures.frequencies.index(frequency)]))
+
+
 def corner_rows(results):
     rows = []
     for corner, f in results.items():
@@ -84,7 +87,8 @@ def corner_rows(results):
         rows.append((
             corner, " / ".join(db(f.nf_db[f.frequencies.index(p)]) for p in s.POINTS),
             " / ".join(db(f.nfmin_db[f.frequencies.index(p)]) for p in s.POINTS), db(f.excess_db),
-            f"{db(f.s11_max[0], 1)} at {ghz(f.s11_max[1])}", " / ".join(db(f.s21_db[p], 1) for p in s.POINTS),
+            " / ".join(db(s11_db(f, p), 1) for p in s.POINTS), f"{db(f.s11_max[0], 1)} at {ghz(f.s11_max[1])}",
+            " / ".join(db(f.s21_db[p], 1) for p in s.POINTS),
             f"{db(f.peak[1], 1)} at {ghz(f.peak[0])}", f"{f.k_min[0]:.2f}", f"{f.mu_min[0]:.3f} at {ghz(f.mu_min[1])}",
             f"{f.collector * 1e3:.3f} ({error * 100:+.1f}%)", f"{f.supply * 1e3:.2f}",
         ))
@@ -185,7 +189,8 @@ def write(report, study):
         table(("instance", "value", "drawn", "chosen", "same"), choice_rows(study)),
         "## Results of the schematic as drawn",
         table(("corner", "NF at 57 / 60 / 66 GHz (dB)", "NFmin (dB)", "NF - NFmin, greatest (dB)",
-               "S11, greatest (dB at GHz)", "S21 at 57 / 60 / 66 GHz (dB)", "S21 peak (dB at GHz)", "K",
+               "S11 at 57 / 60 / 66 GHz (dB)", "S11, greatest (dB at GHz)", "S21 at 57 / 60 / 66 GHz (dB)",
+               "S21 peak (dB at GHz)", "K",
                "mu (at GHz)", "collector current (mA)", "supply current (mA)"), corner_rows(study.results)),
         "## Targets",
         table(("corner", "figure", "value", "target"), target_rows(study.results)),
@@ -199,7 +204,8 @@ def write(report, study):
         f"The match by Re(Zin) alone takes Le of {s.path_inductance(study.by_resistance, 'Le') * 1e12:.1f} pH and "
         f"Lin of {s.path_inductance(study.by_resistance, 'Lin') * 1e12:.1f} pH, with the rest as drawn:",
         table(("corner", "NF at 57 / 60 / 66 GHz (dB)", "NFmin (dB)", "NF - NFmin, greatest (dB)",
-               "S11, greatest (dB at GHz)", "S21 at 57 / 60 / 66 GHz (dB)", "S21 peak (dB at GHz)", "K",
+               "S11 at 57 / 60 / 66 GHz (dB)", "S11, greatest (dB at GHz)", "S21 at 57 / 60 / 66 GHz (dB)",
+               "S21 peak (dB at GHz)", "K",
                "mu (at GHz)", "collector current (mA)", "supply current (mA)"), corner_rows(study.resistance)),
         "## The output at slow_hot, best eight",
         table(("feed coil inner diameter (um)", "cmim side (um)", "S21 peak (dB)", "at (GHz)", "S21 at 66 GHz (dB)",
