@@ -97,9 +97,8 @@ of -13 dB or better at every corner. The sweep and both matches are in the table
 The bare cascode is potentially unstable in the band, and the loaded stage has K above 4 from 1 to
 200 GHz. mu is least at 1 GHz at typical and slow_hot (at 200 GHz at fast_cold, 1.117). At 1 GHz the
 series output cap is open and the stage is nearly unilateral, so mu is about 1/|S22| and rests on the
-resistor from RFOUT to VSS. The study sweeps that resistor, the
-resistor across the feed and the damping resistors in the CB base together at the three corners, and
-keeps the set that holds mu at 1.1 or more everywhere with the greatest S21 at 60 GHz at slow_hot. A
+resistor from RFOUT to VSS. The study sweeps that resistor, the resistor across the feed and the damping
+resistors in the CB base together at the three corners, and keeps the set that holds mu at 1.1 or more everywhere with the greatest S21 at 60 GHz at slow_hot. A
 longer output resistor (2 um) gives 0.05 dB more gain and a mu of 1.083, so 1.5 um is the longest that
 holds. The damping resistors cost gain and noise (1.1 dB of S21 and 0.3 dB of NF at slow_hot from 5 to
 20 ohm) and set mu nowhere in the sweep, so the least of them is drawn. The feed resistor of 20 um
@@ -124,7 +123,7 @@ sensitive figure.
 | Lin x 0.9 | -10.9 dB, fast_cold | 4.54 dB |
 | Lin x 1.1 | -10.8 dB, slow_hot | 4.79 dB |
 
-A 10% error in Lin takes S11 past -12 dB at one corner, though not past the LNA's -10 dB row.
+A 10% error in Lin either way takes S11 past -12 dB at one corner, though not past the LNA's -10 dB row.
 
 ## The cascade budget
 
@@ -150,8 +149,8 @@ The whole stage's figures are in brackets. The current falls to 1.6 to 1.8 mA, b
 three emitters for the reference's one while the base resistors still balance a ratio of six. S21 at
 60 GHz falls by 1.2 to 4.2 dB, the output peak moves up by 5 or 6 GHz as the core's capacitances halve,
 and S11 degrades to -7.8 dB at fast_cold and -9.9 dB at typical, which is past the LNA's -10 dB row.
-mu hardly changes, since it rests on the output resistor. In the whole LNA the halved capacitances will also move the
-inter-stage match, so the figures there will differ.
+mu hardly changes, since it rests on the output resistor. In the whole LNA the halved capacitances will
+also move the inter-stage match, so the figures there will differ.
 
 ## The study
 
