@@ -1,12 +1,12 @@
 # Stage 1: the noise-matched input stage
 
-Stage 1 is the cascode core of six emitters that the sizing study chose (`doc/nfmin_sizing.md`), at 3.0 mA,
-noise matched with an emitter inductor Le and one series input inductor Lin. Its collector is fed through
-a shunt inductor to a decoupled supply, and a series cmim matches it to a 50 ohm port. That port stands in
-for stage 2's input, which the stagger tuning puts in its place. The schematic is `xschem/stage1.sch`, and
-`make stages` netlists it as the subcircuit `stage1` with the ports RFIN, RFOUT, VDD, VSS and IREF.
-Every figure below comes from `make study-stage1` on commit b73fcfa, whose tables are in
-`doc/stage1/tables.md`.
+Stage 1 is the cascode core of six emitters that the sizing study chose (`doc/nfmin_sizing.md`), at 3.0
+mA, noise matched with an emitter inductor Le and one series input inductor Lin. Its collector is fed
+through a shunt inductor to a decoupled supply, and a series cmim matches it to a 50 ohm port. That port
+stands in for stage 2's input, which the stagger tuning puts in its place. The schematic is
+`xschem/stage1.sch`, and `make stages` netlists it as the subcircuit `stage1` with the ports RFIN, RFOUT,
+VDD, VSS and IREF. Every figure below comes from `make study-stage1` on commit b73fcfa, whose tables are
+in `doc/stage1/tables.md`.
 
 ## The circuit
 
@@ -32,16 +32,17 @@ Every figure below comes from `make study-stage1` on commit b73fcfa, whose table
 | output cap | `XCout`, cap_cmim | 3.4 by 3.4 um, 18 fF | series arm of the output match |
 | output resistor | `XRout`, rppd | 0.5 by 1.5 um, 0.91 kOhm to VSS | loads the output at low frequency |
 
-Resistor values are those of the value expression of the kit's rppd symbol. The reference device is one emitter of the core's six,
-so the stage runs at six times the reference current, 0.5 mA for the design's 3.0 mA. The resistor of six
-RB in the reference's base drops as much as RB does with the core's base current, so the two base-emitter
-voltages match and the ratio holds as beta runs from about 260 at slow_hot to over 2000 at fast_cold.
+Resistor values are those of the value expression of the kit's rppd symbol. The reference device is one
+emitter of the core's six, so the stage runs at six times the reference current, 0.5 mA for the design's
+3.0 mA. The resistor of six RB in the reference's base drops as much as RB does with the core's base
+current, so the two base-emitter voltages match and the ratio holds as beta runs from about 260 at
+slow_hot to over 2000 at fast_cold.
 
-Every coil meets a lead of at least 20 um at each end, which is what the floorplan expects, and the
-leads are instances of gamlay's `lead` subcircuit in `models/inductor.lib`. A lead is a straight
-TopMetal2 strip: Rosa's bar inductance, the strip's sheet resistance with the same skin-effect ladder as
-the coils, and its oxide and fringe capacitance to the substrate. A 50 um lead of 6 um is 29.5 pH, as the
-strip formula gives by hand (`tests/test_inductor_model.py`).
+Every coil meets a lead of at least 20 um at each end, which is what the floorplan expects, and the leads
+are instances of gamlay's `lead` subcircuit in `models/inductor.lib`. A lead is a straight TopMetal2
+strip: Rosa's bar inductance, the strip's sheet resistance with the same skin-effect ladder as the coils,
+and its oxide and fringe capacitance to the substrate. A 50 um lead of 6 um is 29.5 pH, as the strip
+formula gives by hand (`tests/test_inductor_model.py`).
 
 ## Results at the three corners
 
@@ -70,19 +71,19 @@ Every target is met at every corner.
 
 ![NF and NFmin over the band](stage1/noise.png)
 
-The stage draws 3.42 to 3.53 mA from the supply with its reference. K stays above 4 everywhere, and mu
-is least at the ends of the sweep. The NF at slow_hot is 0.7 to 0.9 dB above the extracted core's
-matched NF in the sizing study, whose Le and Lin were lossless and which had no input DC block, no
-leads, no bias resistors and no damping resistor in the CB base.
+The stage draws 3.42 to 3.53 mA from the supply with its reference. K stays above 4 everywhere, and mu is
+least at the ends of the sweep. The NF at slow_hot is 0.7 to 0.9 dB above the extracted core's matched NF
+in the sizing study, whose Le and Lin were lossless and which had no input DC block, no leads, no bias
+resistors and no damping resistor in the CB base.
 
 ## The match
 
 Le is set at the hand value, omega_T Le = 50 ohm, with fT of the stage's own core at its collector current
 at slow_hot (133.4 GHz at 2.924 mA, from the sizing study's bench). That gives 60.0 pH of coil and leads,
 and Re(Zin) is then 47.5 ohm at 60 GHz. Lin is the coil that tunes out Im(Zin) best over the corners: the
-least of the worst S11 over the band at the three corners, on 2 um steps of inner diameter and then on
-0.5 um steps around the best. slow_hot's input is inductive at that Lin and fast_cold's is capacitive,
-which the Smith chart shows.
+least of the worst S11 over the band at the three corners, on 2 um steps of inner diameter and then on 0.5
+um steps around the best. slow_hot's input is inductive at that Lin and fast_cold's is capacitive, which
+the Smith chart shows.
 
 Setting Le so that Re(Zin) is exactly 50 ohm at 60 GHz, with Lin tuning out Im(Zin) there, takes a much
 larger Le than the hand value. The shunt capacitance of the input coil and its lead (about 12 fF at the
@@ -94,26 +95,25 @@ of -13 dB or better at every corner. The sweep and both matches are in the table
 
 ## Stability
 
-The bare cascode is potentially unstable in the band, and the loaded stage has K above 4 from 1 to
-200 GHz. mu is least at 1 GHz at typical and slow_hot (at 200 GHz at fast_cold, 1.117). At 1 GHz the
-series output cap is open and the stage is nearly unilateral, so mu is about 1/|S22| and rests on the
-resistor from RFOUT to VSS. The study sweeps that resistor, the resistor across the feed and the damping
-resistors in the CB base together at the three corners, and keeps the set that holds mu at 1.1 or more everywhere with the greatest S21 at 60 GHz at slow_hot. A
-longer output resistor (2 um) gives 0.05 dB more gain and a mu of 1.083, so 1.5 um is the longest that
-holds. The damping resistors cost gain and noise (1.1 dB of S21 and 0.3 dB of NF at slow_hot from 5 to
-20 ohm) and set mu nowhere in the sweep, so the least of them is drawn. The feed resistor of 20 um
-(10.4 kOhm) gives the most gain of the four lengths tried (5 to 40 um).
+The bare cascode is potentially unstable in the band, and the loaded stage has K above 4 from 1 to 200
+GHz. mu is least at 1 GHz at typical and slow_hot (at 200 GHz at fast_cold, 1.117). At 1 GHz the series
+output cap is open and the stage is nearly unilateral, so mu is about 1/|S22| and rests on the resistor
+from RFOUT to VSS. The study sweeps that resistor, the resistor across the feed and the damping resistors
+in the CB base together at the three corners, and keeps the set that holds mu at 1.1 or more everywhere
+with the greatest S21 at 60 GHz at slow_hot. A longer output resistor (2 um) gives 0.05 dB more gain and a
+mu of 1.083, so 1.5 um is the longest that holds. The damping resistors cost gain and noise (1.1 dB of S21
+and 0.3 dB of NF at slow_hot from 5 to 20 ohm) and set mu nowhere in the sweep, so the least of them is
+drawn. The feed resistor of 20 um (10.4 kOhm) gives the most gain of the four lengths tried (5 to 40 um).
 
-The output's feed coil and cap are chosen at slow_hot for the greatest margin over both gain targets,
-from a grid of inner diameters 48 to 66 um and cmim sides of 3.2 to 4.6 um. The next stage's input will
-replace this output match, so the choice only needs to show that the stage meets its gain targets into
-50 ohm.
+The output's feed coil and cap are chosen at slow_hot for the greatest margin over both gain targets, from
+a grid of inner diameters 48 to 66 um and cmim sides of 3.2 to 4.6 um. The next stage's input will replace
+this output match, so the choice only needs to show that the stage meets its gain targets into 50 ohm.
 
 ## Sensitivity to Le and Lin
 
 A drawn coil can miss its model, so the study scales each coil, with its leads, to 0.9 and 1.1 times its
-inductance. NF moves by at most 0.14 dB and NF minus NFmin stays at or below 0.22 dB. S11 is the
-sensitive figure.
+inductance. NF moves by at most 0.14 dB and NF minus NFmin stays at or below 0.22 dB. S11 is the sensitive
+figure.
 
 | change | worst S11 and its corner | greatest NF at slow_hot |
 |---|---|---|
@@ -146,19 +146,18 @@ left as drawn, since the reference is already one emitter and can't be scaled do
 | fast_cold | 2.46 (2.07) | 9.5 (13.7) | -7.8 (-13.0) | 1.121 | 13.9 dB at 68 GHz | 1.591 mA |
 
 The whole stage's figures are in brackets. The current falls to 1.6 to 1.8 mA, because the core now has
-three emitters for the reference's one while the base resistors still balance a ratio of six. S21 at
-60 GHz falls by 1.2 to 4.2 dB, the output peak moves up by 5 or 6 GHz as the core's capacitances halve,
-and S11 degrades to -7.8 dB at fast_cold and -9.9 dB at typical, which is past the LNA's -10 dB row.
-mu hardly changes, since it rests on the output resistor. In the whole LNA the halved capacitances will
-also move the inter-stage match, so the figures there will differ.
+three emitters for the reference's one while the base resistors still balance a ratio of six. S21 at 60
+GHz falls by 1.2 to 4.2 dB, the output peak moves up by 5 or 6 GHz as the core's capacitances halve, and
+S11 degrades to -7.8 dB at fast_cold and -9.9 dB at typical, which is past the LNA's -10 dB row. mu hardly
+changes, since it rests on the output resistor. In the whole LNA the halved capacitances will also move
+the inter-stage match, so the figures there will differ.
 
 ## The study
 
-`studies/stage1/bench.spice` holds the stage between two 50 ohm ports, with its supply through the
-package stand-in and an ideal reference current. Each run prints the operating point, then `.sp` with
-noise from 57 to 66 GHz in 1 GHz steps and `.sp` from 1 to 200 GHz in 1 GHz steps, both written as
-Touchstone files that `gamlay.rf` reads with scikit-rf. The study changes instance parameters of the
-netlisted stage, runs one ngspice per variant and corner, each with one thread and in a folder of its
-own, and compares its choices with the values drawn in the schematic. In the run on b73fcfa every
-choice equals the drawing. `make study-stage1` took 1 minute 29 seconds with seven workers, for 1188
-runs.
+`studies/stage1/bench.spice` holds the stage between two 50 ohm ports, with its supply through the package
+stand-in and an ideal reference current. Each run prints the operating point, then `.sp` with noise from
+57 to 66 GHz in 1 GHz steps and `.sp` from 1 to 200 GHz in 1 GHz steps, both written as Touchstone files
+that `gamlay.rf` reads with scikit-rf. The study changes instance parameters of the netlisted stage, runs
+one ngspice per variant and corner, each with one thread and in a folder of its own, and compares its
+choices with the values drawn in the schematic. In the run on b73fcfa every choice equals the drawing.
+`make study-stage1` took 1 minute 29 seconds with seven workers, for 1188 runs.
