@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from gamlay.kit import KIT, pdk_root
@@ -18,6 +19,16 @@ TEMPERATURES = {"typical": 27, "slow_hot": 85, "fast_cold": -40}
 
 class SimulationError(RuntimeError):
     pass
+
+
+def corners(limits, names=tuple(LIBRARIES)):
+    """(vdd, temperature) of each named corner of a limits file, as the specification gives them."""
+    table = tomllib.loads(Path(limits).read_text())
+    found = {c["name"]: (c["vdd"], c["temp"]) for c in table.get("corner", []) if c["name"] in names}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{limits} has no corner {', '.join(missing)}")
+    return found
 
 
 def run(deck, folder, corner="typical", temp=27, params=None):

@@ -235,7 +235,7 @@ def test_a_longer_or_narrower_lead_has_more_inductance_and_loss():
         assert other.series(60e9).real > base.series(60e9).real
 
 
-@pytest.mark.parametrize("length, width", [(0.0, 6.0), (20.0, -1.0), (20.0, "6"), (True, 6.0)])
+@pytest.mark.parametrize("length, width", [(0.0, 6.0), (20.0, -1.0), (20.0, "6"), (True, 6.0), (float("nan"), 6.0)])
 def test_a_lead_refuses_a_length_or_width_that_is_not_a_positive_number(length, width):
     with pytest.raises(ValueError, match="positive number"):
         Lead(length, width)

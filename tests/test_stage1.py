@@ -1,10 +1,9 @@
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from gamlay.ngspice import run
+from gamlay.ngspice import corners, run
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "stages" / "stage1.spice"
@@ -55,16 +54,24 @@ def test_the_core_is_the_chosen_size(stage):
     assert re.findall(r"npn13G2 Nx=(\d+)", core) == ["6", "6"]
 
 
-def corners():
-    table = tomllib.loads((ROOT / "signoff" / "rx60.limits.toml").read_text())
-    return {c["name"]: (c["vdd"], c["temp"]) for c in table["corner"]}
-
-
 @pytest.mark.parametrize("corner", ["typical", "slow_hot", "fast_cold"])
 def test_the_collector_current_is_within_5_percent_of_its_design_value(corner, tmp_path):
-    vdd, temp = corners()[corner]
+    vdd, temp = corners(ROOT / "signoff" / "rx60.limits.toml")[corner]
     deck = DC.read_text().replace("../../", f"{ROOT}/")
     output = run(deck, tmp_path, corner=corner, temp=temp, params={"vdd": vdd})
     values = re.findall(r"^collector = (\S+)$", output, re.M)
     assert len(values) == 1
     assert float(values[0]) == pytest.approx(DESIGN_CURRENT, rel=CURRENT_TOLERANCE)
+
+
+def test_the_corners_come_from_the_specification_and_a_missing_one_fails(tmp_path):
+    found = corners(ROOT / "signoff" / "rx60.limits.toml")
+    assert found == {"typical": (1.8, 27), "slow_hot": (1.71, 85), "fast_cold": (1.89, -40)}
+    partial = tmp_path / "partial.toml"
+    partial.write_text('[[corner]]\nname = "typical"\nvdd = 1.8\ntemp = 27\n')
+    with pytest.raises(ValueError, match="no corner slow_hot, fast_cold"):
+        corners(partial)
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = typical\n")
+    with pytest.raises(ValueError):
+        corners(garbled)

@@ -18,6 +18,7 @@ from functools import cache, cached_property
 from gamlay.inductor.shape import Coil
 from gamlay.inductor.stack import EPSILON0, stack
 from gamlay.kit import rule
+from gamlay.record import is_number
 
 MU0 = 4e-7 * math.pi
 
@@ -167,7 +168,7 @@ def lead_formulas():
 
 @cache
 def compiled(kind="coil"):
-    lines = formulas() if kind == "coil" else lead_formulas()
+    lines = {"coil": formulas, "lead": lead_formulas}[kind]()
     return tuple((name, compile(formula, name, "eval")) for name, formula in lines)
 
 
@@ -262,7 +263,7 @@ class Lead:
     def __post_init__(self):
         for field in ("length", "width"):
             value = getattr(self, field)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            if not is_number(value) or not value > 0:
                 raise ValueError(f"a lead's {field} must be a positive number of um, not {value!r}")
 
     @cached_property

@@ -14,7 +14,6 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -46,9 +45,7 @@ def core_name(nx):
 
 
 def corners():
-    """vdd and temperature of each corner, from the specification."""
-    table = tomllib.loads(LIMITS.read_text())
-    return {c["name"]: (c["vdd"], c["temp"]) for c in table["corner"] if c["name"] in CORNERS}
+    return ngspice.corners(LIMITS, CORNERS)
 
 
 # views of the cores

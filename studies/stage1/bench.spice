@@ -14,8 +14,9 @@ Vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 set noaskquit
 op
 let collector = @q.xdut.xcore.xqce1.qnpn13g2[ic]
+let base = @q.xdut.xcore.xqce1.qnpn13g2[ib]
 let supply = -i(vsupply)
-echo $&collector $&supply > bias.txt
+echo $&collector $&base $&supply > bias.txt
 
 * the band in 1 GHz steps, with the noise parameters
 sp lin 10 57e9 66e9 1

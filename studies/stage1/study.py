@@ -12,10 +12,11 @@ values drawn in the schematic, and the figures of the report come from the schem
 import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy
 
 from gamlay import ngspice, rf, sizing
 from gamlay.inductor.coil import Inductor
@@ -73,9 +74,7 @@ class StudyError(RuntimeError):
 
 
 def corners():
-    """vdd and temperature of each corner, from the specification."""
-    table = tomllib.loads(LIMITS.read_text())
-    return {c["name"]: (c["vdd"], c["temp"]) for c in table["corner"] if c["name"] in CORNERS}
+    return ngspice.corners(LIMITS, CORNERS)
 
 
 # the netlist and its variants
@@ -172,6 +171,7 @@ def drawable(netlist, name, inner):
 class Figures:
     corner: str
     collector: float
+    emitter: float
     supply: float
     frequencies: list
     nf_db: list
@@ -205,21 +205,21 @@ def run(job):
 
 def read(folder, corner, temp):
     bias = (folder / "bias.txt").read_text().split()
-    if len(bias) != 2:
-        raise StudyError(f"{folder}/bias.txt holds {bias!r}, not the collector and supply currents")
-    collector, supply = (float(value) for value in bias)
+    if len(bias) != 3:
+        raise StudyError(f"{folder}/bias.txt holds {bias!r}, not the collector, base and supply currents")
+    collector, base, supply = (float(value) for value in bias)
     rows = rf.read_wrdata((folder / "band.txt").read_text(), 4, complex_values=True)
     band = rf.read_network(folder / "band.s2p")
     wide = rf.read_network(folder / "wide.s2p")
 
     frequencies = [frequency for frequency, _ in rows]
-    nf = [rf.refer_sp_figure_db(values[0].real, temp) for _, values in rows]
-    nfmin = [rf.refer_sp_figure_db(values[1].real, temp) for _, values in rows]
+    nf = [rf.refer_sp_figure_db(rf.real_figure(f, values[:1]), temp) for f, values in rows]
+    nfmin = [rf.refer_sp_figure_db(rf.real_figure(f, values[1:2]), temp) for f, values in rows]
     excess = max(a - b for a, b in zip(nf, nfmin))
     s11 = list(band.s[:, 0, 0])
     zin = rf.impedance(complex(s11[rf.sweep_index(band.f, MATCH_FREQUENCY)]))
     return Figures(
-        corner=corner, collector=collector, supply=supply, frequencies=frequencies, nf_db=nf, nfmin_db=nfmin,
+        corner=corner, collector=collector, emitter=collector + base, supply=supply, frequencies=frequencies, nf_db=nf, nfmin_db=nfmin,
         gamma_opt=[values[2] for _, values in rows], s11=s11,
         s21_db={f: rf.s21_db_at(band, f) for f in POINTS},
         s11_max=rf.greatest_s11_db(band, *BAND),
@@ -253,13 +253,13 @@ def on_steps(value):
 
 
 def crossing(points, value, target):
-    """The inner diameter where value(figures) passes through target, by linear interpolation."""
-    for (d1, f1), (d2, f2) in zip(points, points[1:]):
-        a, b = value(f1) - target, value(f2) - target
+    """The first x where value(item) passes through target, by linear interpolation over (x, item) points."""
+    for (x1, item1), (x2, item2) in zip(points, points[1:]):
+        a, b = value(item1) - target, value(item2) - target
         if a == 0:
-            return d1
+            return x1
         if a * b < 0:
-            return d1 + (d2 - d1) * a / (a - b)
+            return x1 + (x2 - x1) * a / (a - b)
     raise StudyError("the sweep does not pass through the target")
 
 
@@ -273,27 +273,24 @@ def tuned_entries(runner, netlist):
     figures = runner.many([(v, DESIGN) for v in variants])
     rows = []
     for k, emitter in enumerate(EMITTER_COILS):
-        points = list(zip(INPUT_COILS, figures[k * len(INPUT_COILS):(k + 1) * len(INPUT_COILS)]))
-        entry = crossing(points, lambda f: f.zin.imag, 0.0)
-        below = max((p for p in points if p[0] <= entry), key=lambda p: p[0])
-        above = min((p for p in points if p[0] >= entry), key=lambda p: p[0])
-        share = 0.0 if above[0] == below[0] else (entry - below[0]) / (above[0] - below[0])
-        resistance = below[1].zin.real + share * (above[1].zin.real - below[1].zin.real)
-        rows.append((emitter, entry, resistance))
+        sweep = figures[k * len(INPUT_COILS):(k + 1) * len(INPUT_COILS)]
+        entry = crossing(list(zip(INPUT_COILS, sweep)), lambda f: f.zin.imag, 0.0)
+        rows.append((emitter, entry, float(numpy.interp(entry, INPUT_COILS, [f.zin.real for f in sweep]))))
     return rows
 
 
 def match_by_resistance(runner, netlist):
-    """Le for Re(Zin) of 50 ohm at 60 GHz with Lin tuning out Im(Zin) there, both on the drawing steps."""
+    """Le for Re(Zin) of 50 ohm at 60 GHz with Lin tuning out Im(Zin) there, both on the drawing steps.
+
+    Where Re(Zin) never reaches 50 ohm over the sweep, the emitter coil that comes nearest is taken.
+    """
     rows = tuned_entries(runner, netlist)
-    pairs = list(zip(rows, rows[1:]))
-    for (e1, d1, r1), (e2, d2, r2) in pairs:
-        if (r1 - MATCH_OHM) * (r2 - MATCH_OHM) <= 0:
-            share = 0.0 if r2 == r1 else (MATCH_OHM - r1) / (r2 - r1)
-            emitter, entry = e1 + share * (e2 - e1), d1 + share * (d2 - d1)
-            break
-    else:
-        emitter, entry, _ = min(rows, key=lambda row: abs(row[2] - MATCH_OHM))
+    emitters = [row[0] for row in rows]
+    try:
+        emitter = crossing([(row[0], row) for row in rows], lambda row: row[2], MATCH_OHM)
+    except StudyError:
+        emitter = min(rows, key=lambda row: abs(row[2] - MATCH_OHM))[0]
+    entry = float(numpy.interp(emitter, emitters, [row[1] for row in rows]))
     netlist = with_values(netlist, "XLe", d=um(drawable(netlist, "Le", on_steps(emitter))))
     netlist = with_values(netlist, "XLin", d=um(drawable(netlist, "Lin", on_steps(entry))))
     return netlist, rows
@@ -380,18 +377,16 @@ def unity_frequency(runner, netlist, figures):
     core = core[:core.index(".ends") + len(".ends")].replace("stage1_core", "cascode_core") + "\n"
     vdd, temp = corners()[DESIGN]
     folder = runner.build / "runs" / "ft"
-    emitter = figures.collector * (1 + 1 / 260)
+    nx = int(re.search(r"XQCE1 .* npn13G2 Nx=(\d+)", core).group(1))
     # ngspice can't index a list of one, so the bench gets the current twice
-    nfmin.simulate((folder, core, DESIGN, vdd, temp, [emitter, emitter], [nfmin.NO_INDUCTOR] * 2))
-    return sizing.read_run(folder, 6, temp, "schematic", DESIGN)[0].ft
+    nfmin.simulate((folder, core, DESIGN, vdd, temp, [figures.emitter] * 2, [nfmin.NO_INDUCTOR] * 2))
+    return sizing.read_run(folder, nx, temp, "schematic", DESIGN)[0].ft
 
 
 def budget(figures):
     rows = []
     for frequency in POINTS:
-        index = figures.frequencies.index(frequency) if frequency in figures.frequencies else None
-        if index is None:
-            raise StudyError(f"no band point at {frequency:g} Hz")
+        index = rf.sweep_index(figures.frequencies, frequency)
         stages = [{"nf_db": figures.nf_db[index], "gain_db": figures.s21_db[frequency]}, *LATER_STAGES]
         total = cascade_nf_db([s["nf_db"] for s in stages], [s["gain_db"] for s in stages], [0.0] * len(stages))
         rows.append((frequency, figures.nf_db[index], figures.s21_db[frequency], total))
