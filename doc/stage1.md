@@ -5,7 +5,7 @@ mA, noise matched with an emitter inductor Le and one series input inductor Lin.
 through a shunt inductor to a decoupled supply, and a series cmim matches it to a 50 ohm port. That port
 stands in for stage 2's input, which the stagger tuning puts in its place. The schematic is
 `xschem/stage1.sch`, and `make stages` netlists it as the subcircuit `stage1` with the ports RFIN, RFOUT,
-VDD, VSS and IREF. Every figure below comes from `make study-stage1` on commit b73fcfa, whose tables are
+VDD, VSS and IREF. Every figure below comes from `make study-stage1` on commit 500db78, whose tables are
 in `doc/stage1/tables.md`.
 
 ## The circuit
@@ -159,5 +159,5 @@ stand-in and an ideal reference current. Each run prints the operating point, th
 57 to 66 GHz in 1 GHz steps and `.sp` from 1 to 200 GHz in 1 GHz steps, both written as Touchstone files
 that `gamlay.rf` reads with scikit-rf. The study changes instance parameters of the netlisted stage, runs
 one ngspice per variant and corner, each with one thread and in a folder of its own, and compares its
-choices with the values drawn in the schematic. In the run on b73fcfa every choice equals the drawing.
-`make study-stage1` took 1 minute 29 seconds with seven workers, for 1188 runs.
+choices with the values drawn in the schematic. In the run on 500db78 every choice equals the drawing.
+`make study-stage1` took 1 minute 16 seconds with seven workers, for 1188 runs.
