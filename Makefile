@@ -17,7 +17,8 @@ XSCHEM := mkdir -p $(HOME)/.xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/x
 	xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL := set undo_type memory
 
-.PHONY: all prims stages benches models update-benches update-models update-digests signoff test clean study-nfmin study-stage1
+.PHONY: all prims stages benches models update-benches update-models update-digests signoff test clean study-nfmin study-stage1 \
+	study-coils bench-coils update-fit
 .DELETE_ON_ERROR:
 
 all: prims stages benches
@@ -59,8 +60,8 @@ build/extracted/%.spice: build/drawn build/netlist/%.spice
 
 prims: $(PRIMS:%=build/netlist/%.spice) $(PRIMS:%=build/lef/%.lef) $(EXTRACTED:%=build/extracted/%.spice) models
 
-# the coil model's subcircuit; update-models copies it to the committed models/
-build/models/inductor.lib: $(wildcard gamlay/inductor/*.py) $(VENV)/installed
+# the coil model's subcircuit, from the committed fit; update-models copies it to the committed models/
+build/models/inductor.lib: $(wildcard gamlay/inductor/*.py) models/coil_fit.toml $(VENV)/installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m gamlay.inductor.library $@
 
@@ -68,6 +69,10 @@ models: build/models/inductor.lib
 
 update-models: models
 	cp build/models/inductor.lib models/
+
+# the model's closed forms fitted again to the committed solve table; after make study-coils
+update-fit: $(VENV)/installed
+	$(PYTHON) -m gamlay.inductor.fit models/coil_fit.toml
 
 # the LNA's stages, netlisted from their hand-drawn schematics as subcircuits
 STAGES := stage1
@@ -107,6 +112,16 @@ study-nfmin: $(VENV)/study
 # the stage-1 study, outside CI: its tables and plots go to doc/stage1
 study-stage1: $(VENV)/study stages
 	$(PYTHON) -m studies.stage1.study build/study/stage1 doc/stage1 --jobs $(STUDY_JOBS)
+
+# the coil solve, outside CI: the table that the coil model is fitted to; one BLAS thread a worker
+SOLVE_ENV := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1
+
+study-coils: $(VENV)/installed
+	$(SOLVE_ENV) $(PYTHON) -m studies.coil_solve.study build/study/coil_solve models/coil_solve.csv --jobs $(STUDY_JOBS)
+
+# the solve's refinement and its greatest coil, on one core: times and memory into doc/inductors/
+bench-coils: $(VENV)/installed
+	$(SOLVE_ENV) $(PYTHON) -m studies.coil_solve.benchmark build/study/coil_bench doc/inductors/benchmark.md
 
 signoff: all
 	@failed=0; for config in $(CONFIGS); do \

@@ -1,10 +1,12 @@
 """The project's own extracted netlist of a cell that holds inductors, which Magic can't extract.
 
 The kit's KLayout LVS deck extracts the devices and their nets from the GDS. Each inductor it finds becomes
-an instance of gamlay's coil model with its inner shunt capacitance switched off (shunt=0), and that
-capacitance, computed from the same w, s, d and nr_r, is written as two capacitors to the coil's substrate
-terminal, so that it is counted once and counts as the cell's wiring. Nets take the schematic's port names,
-and the ports its order. `python3 -m gamlay.extract GDS CELL SCHEMATIC OUT` writes one netlist.
+an instance of gamlay's coil model with its inner shunt network switched off (shunt=0), and that network,
+computed from the same w, s, d and nr_r, is written at each end as elements of its own: the oxide capacitor
+to a node under the end, and the substrate's resistor and capacitor from there to the coil's substrate
+terminal. The network is then counted once, and its capacitors count as the cell's wiring. Nets take the
+schematic's port names, and the ports its order. `python3 -m gamlay.extract GDS CELL SCHEMATIC OUT` writes
+one netlist.
 """
 
 import argparse
@@ -15,7 +17,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from gamlay.inductor.model import Model
+from gamlay.inductor.model import Model, ModelError
 from gamlay.kit import KitError, pdk_root
 from gamlay.values import parse_number
 
@@ -129,8 +131,8 @@ def netlist(deck_text, cell, ports, source):
         raise ExtractionError(f"the layout of {cell} has no net for the ports {' '.join(missing)}")
 
     lines = [f"* {cell}, extracted by gamlay from {source}: the kit's LVS deck's devices, each coil's shunt "
-             f"capacitance as capacitors", f".subckt {cell} {' '.join(ports)}"]
-    capacitors = []
+             f"network at each end", f".subckt {cell} {' '.join(ports)}"]
+    network = []
     for index, (nets, model, parameters) in enumerate(devices, 1):
         if model != "inductor":
             raise ExtractionError(f"{cell} holds a {model}, and this extraction takes inductors only")
@@ -145,11 +147,19 @@ def netlist(deck_text, cell, ports, source):
         first, second, substrate = (names[net] for net in nets)
         lines.append(f"XL{index} {first} {second} {substrate} inductor w={w:.6g} s={s:.6g} d={d:.6g} "
                      f"nr_r={round(turns)} shunt=0")
-        half = Model(w * 1e6, s * 1e6, d * 1e6, round(turns)).shunt / 2
-        for end in (first, second):
-            if end != substrate:
-                capacitors.append(f"C{len(capacitors) + 1} {end} {substrate} {half:.6g}")
-    lines += capacitors + [f".ends {cell}"]
+        try:
+            coil = Model(w * 1e6, s * 1e6, d * 1e6, round(turns))
+        except ModelError as error:
+            raise ExtractionError(f"the inductor {index} of {cell}: {error}") from None
+        resistance, silicon = coil.substrate
+        for end, side in ((first, "a"), (second, "b")):
+            if end == substrate:
+                continue
+            node = f"xl{index}{side}"
+            network += [f"Cox{index}{side} {end} {node} {coil.oxide / 2:.6g}",
+                        f"Rsub{index}{side} {node} {substrate} {2 * resistance:.6g}",
+                        f"Csi{index}{side} {node} {substrate} {silicon / 2:.6g}"]
+    lines += network + [f".ends {cell}"]
     return "\n".join(lines) + "\n"
 
 

@@ -4,151 +4,157 @@
 .param pitch = {w + s}
 .param dout = {d + 2*nr_r*w + 2*(nr_r - 1)*s}
 .param davg = {(d + dout)/2}
-.param fill = {(dout - d)/(dout + d)}
-.param lcoil = {2.25*1.2566370614359173e-06*nr_r*nr_r*davg/(1 + 3.55*fill)}
-.param track = {16*0.41421356237309503*(nr_r*(d + w)/2 + pitch*nr_r*(nr_r - 1)/2) - s + (nr_r - 1)*2*pitch*(1.4142135623730951 - 1)}
+.param band = {nr_r*w + (nr_r - 1)*s}
+.param second = {min(1, max(0, nr_r - 1))}
+.param third = {min(1, max(0, nr_r - 2))}
+.param r0 = {d/2 + w/2 - 0.5*w}
+.param r1 = {r0 + pitch}
+.param r2 = {r0 + 2*pitch}
+.param own0 = {r0*(1.0031837761991598*ln(8*r0/(w + 3e-06)) + -0.5019180548620656)}
+.param own1 = {r1*(1.0031837761991598*ln(8*r1/(w + 3e-06)) + -0.5019180548620656)}
+.param own2 = {r2*(1.0031837761991598*ln(8*r2/(w + 3e-06)) + -0.5019180548620656)}
+.param m01 = {2*sqrt(r0*r1)*(1.0031837761991598*ln(8*sqrt(r0*r1)/pitch) + -1.9254128510764783)}
+.param m12 = {2*sqrt(r1*r2)*(1.0031837761991598*ln(8*sqrt(r1*r2)/pitch) + -1.9254128510764783)}
+.param m02 = {2*sqrt(r0*r2)*(1.0031837761991598*ln(8*sqrt(r0*r2)/(2*pitch)) + -1.9254128510764783)}
+.param lcoil = {1.2566370614359173e-06*(own0 + second*(own1 + m01) + third*(own2 + m12 + m02) + 0.42260072349698574*nr_r*w)}
+.param e0 = {16*0.41421356237309503*w/ln(1 + 2*w/d)}
+.param e1 = {16*0.41421356237309503*w/ln(1 + 2*w/(d + 2*pitch))}
+.param e2 = {16*0.41421356237309503*w/ln(1 + 2*w/(d + 4*pitch))}
+.param track = {e0 + second*e1 + third*e2 - s + (nr_r - 1)*2*pitch*(1.4142135623730951 - 1) + 2*1e-06}
 .param cuts = {max(1, floor((w - 2*5e-07 + 1.06e-06)/(9e-07 + 1.06e-06) + 1e-6))}
 .param pad = {cuts*9e-07 + (cuts - 1)*1.06e-06 + 2*5e-07}
-.param under = {(nr_r - 1)*(2*pitch*(1.4142135623730951 - 0.5) + pad - pitch + 1.4142135623730951*pitch) + 1e-09}
+.param under = {(nr_r - 1)*(2*pitch*(1.4142135623730951 - 0.5) + pad - pitch + 1.4142135623730951*pitch)}
 .param rtop = {0.011*(track - under)/w}
 .param rpass = {0.018*under/w}
-.param rdc = {rtop + rpass + 2*(nr_r - 1)*1.1/(cuts*cuts)}
-.param cshunt = {3.6300810311287506e-11*track*(1.15*w/1.1229999999999998e-05 + 2.80*pow(3e-06/1.1229999999999998e-05, 0.222))}
-.param rtop0 = {0.2222883674080416*rtop}
-.param ltop0 = {rtop0/583568124.6702828}
-.param rtop1 = {0.13371646907062792*rtop}
-.param ltop1 = {rtop1/1845404443.8311913}
-.param rtop2 = {0.32796936689109146*rtop}
-.param ltop2 = {rtop2/5835681246.702828}
-.param rtop3 = {0.6477303250997661*rtop}
-.param ltop3 = {rtop3/18454044438.31191}
-.param rtop4 = {1.4159730576595653*rtop}
-.param ltop4 = {rtop4/58356812467.02828}
-.param rtop5 = {2.8991879651429673*rtop}
-.param ltop5 = {rtop5/184540444383.1191}
-.param rtop6 = {5.208481037315397*rtop}
-.param ltop6 = {rtop6/583568124670.2828}
-.param rtop7 = {9.156323581852984*rtop}
-.param ltop7 = {rtop7/1845404443831.1912}
-.param rtop8 = {16.59952012375546*rtop}
-.param ltop8 = {rtop8/5835681246702.828}
-.param rtop9 = {35.19238696155*rtop}
-.param ltop9 = {rtop9/18454044438311.91}
-.param rpass0 = {0.2222883674080416*rpass}
-.param lpass0 = {rpass0/1432394487.827058}
-.param rpass1 = {0.13371646907062792*rpass}
-.param lpass1 = {rpass1/4529629089.403833}
-.param rpass2 = {0.32796936689109146*rpass}
-.param lpass2 = {rpass2/14323944878.27058}
-.param rpass3 = {0.6477303250997661*rpass}
-.param lpass3 = {rpass3/45296290894.03834}
-.param rpass4 = {1.4159730576595653*rpass}
-.param lpass4 = {rpass4/143239448782.7058}
-.param rpass5 = {2.8991879651429673*rpass}
-.param lpass5 = {rpass5/452962908940.3833}
-.param rpass6 = {5.208481037315397*rpass}
-.param lpass6 = {rpass6/1432394487827.058}
-.param rpass7 = {9.156323581852984*rpass}
-.param lpass7 = {rpass7/4529629089403.833}
-.param rpass8 = {16.59952012375546*rpass}
-.param lpass8 = {rpass8/14323944878270.582}
-.param rpass9 = {35.19238696155*rpass}
-.param lpass9 = {rpass9/45296290894038.336}
-.param lmain = {lcoil - (ltop0/417330.5272068336 + ltop1/41733.95272068336 + ltop2/4174.295272068337 + ltop3/418.32952720683375 + ltop4/42.732952720683365 + ltop5/5.173295272068336 + ltop6/1.4173295272068338 + ltop7/1.0417329527206833 + ltop8/1.0041732952720683 + ltop9/1.0004173295272067 + lpass0/69269.68695751282 + lpass1/6927.868695751283 + lpass2/693.6868695751284 + lpass3/70.26868695751284 + lpass4/7.926868695751283 + lpass5/1.6926868695751285 + lpass6/1.0692686869575128 + lpass7/1.0069268686957513 + lpass8/1.0006926868695751 + lpass9/1.0000692686869574)}
+.param rmetal = {rtop + rpass}
+.param rdc = {rmetal + 2*(nr_r - 1)*1.1/(cuts*cuts)}
+.param line = {16*0.41421356237309503*(nr_r*(d + w)/2 + pitch*nr_r*(nr_r - 1)/2) - s + (nr_r - 1)*2*pitch*(1.4142135623730951 - 1)}
+.param cox = {3.6300810311287506e-11*line*(1.15*w/1.1229999999999998e-05 + 2.80*pow(3e-06/1.1229999999999998e-05, 0.222))}
+.param radius = {davg*4*0.41421356237309503/3.141592653589793}
+.param spread = {min(band + 2*1.1229999999999998e-05, 2*radius)}
+.param ring = {4*(dout/2 + max(9.999999999999999e-06, 0.3*dout))/3.141592653589793}
+.param kprime = {(ring - radius)/(ring + radius)}
+.param elliptic = {ln(4/kprime) + kprime*kprime/4*(ln(4/kprime) - 1)}
+.param rgeometry = {(ln(32*radius/spread)/radius + ln(32*ring/5e-07)/ring - 2*elliptic/(radius + ring))/(2*3.141592653589793*3.141592653589793)}
+.param sigma = {2.0 + (5.0 - 2.0)*min(1, 3.75e-06/radius)}
+.param rsub = {rgeometry/sigma}
+.param csi = {1.0536483497232001e-10/rgeometry}
+.param wide = {(w/(w + 3e-06) - 0.4)/(0.8 - 0.4)}
+.param narrow = {1 - wide}
+.param curvature = {w/davg}
+.param proximity = {(nr_r - 1)*w/pitch}
+.param crowding = {proximity*w/pitch}
+.param fs3 = {10000000000.0}
+.param rs3 = {(1e-06 + 0.569615551931459*wide + 0.26175790902448026*crowding)*rmetal}
+.param ls3 = {rs3/(2*3.141592653589793*fs3)}
+.param fs4 = {31622776601.683792}
+.param rs4 = {(1e-06 + 0.818720775195792*narrow + 1.5349838940770237*wide + 1.207873365583398*crowding)*rmetal}
+.param ls4 = {rs4/(2*3.141592653589793*fs4)}
+.param fs5 = {100000000000.0}
+.param rs5 = {(1e-06 + 1.0432086529522586*narrow + 0.6690692690097476*wide + 0.12171403996778746*curvature + 1.3804310075405892*crowding)*rmetal}
+.param ls5 = {rs5/(2*3.141592653589793*fs5)}
+.param fs6 = {316227766016.83795}
+.param rs6 = {(1e-06 + 1.1889473452949442*wide + 0.24269832644688083*curvature + 4.887949110141318*crowding)*rmetal}
+.param ls6 = {rs6/(2*3.141592653589793*fs6)}
+.param fs10 = {12000.0/w}
+.param rs10 = {(1e-06 + 0.029716772265323262*wide + 0.07193733157590756*curvature + 0.1971537653706089*crowding)*rmetal}
+.param ls10 = {rs10/(2*3.141592653589793*fs10)}
+.param fs11 = {37947.33192202055/w}
+.param rs11 = {(1e-06 + 0.22793354902520416*wide + 1.8175297051924757*curvature + 0.5458162184154647*crowding)*rmetal}
+.param ls11 = {rs11/(2*3.141592653589793*fs11)}
+.param fs12 = {120000.0/w}
+.param rs12 = {(1e-06 + 0.41425610950482095*narrow + 0.17206182056669556*wide)*rmetal}
+.param ls12 = {rs12/(2*3.141592653589793*fs12)}
+.param fs13 = {379473.3192202055/w}
+.param rs13 = {(1e-06 + 0.29734322172601224*narrow + 0.34605459207332473*wide + 2.1082280072989987*curvature + 0.12299484178789137*crowding)*rmetal}
+.param ls13 = {rs13/(2*3.141592653589793*fs13)}
+.param fs14 = {1200000.0/w}
+.param rs14 = {(1e-06 + 5.778071281544969*narrow + 1.6596946725831216*wide + 2.4147896826337734*curvature + 0.02333372037473499*crowding)*rmetal}
+.param ls14 = {rs14/(2*3.141592653589793*fs14)}
+.param fs15 = {3794733.1922020554/w}
+.param rs15 = {(1e-06 + 5.682309769090043*wide + 4.370868335427874*curvature)*rmetal}
+.param ls15 = {rs15/(2*3.141592653589793*fs15)}
+.param lmain = {lcoil - (ls3/(1 + pow(60000000000.0/fs3, 2)) + ls4/(1 + pow(60000000000.0/fs4, 2)) + ls5/(1 + pow(60000000000.0/fs5, 2)) + ls6/(1 + pow(60000000000.0/fs6, 2)) + ls10/(1 + pow(60000000000.0/fs10, 2)) + ls11/(1 + pow(60000000000.0/fs11, 2)) + ls12/(1 + pow(60000000000.0/fs12, 2)) + ls13/(1 + pow(60000000000.0/fs13, 2)) + ls14/(1 + pow(60000000000.0/fs14, 2)) + ls15/(1 + pow(60000000000.0/fs15, 2)))}
 R0 LA n0 {rdc}
 L0 n0 n1 {lmain}
-Rrtop0 n1 n2 {rtop0}
-Lltop0 n1 n2 {ltop0}
-Rrtop1 n2 n3 {rtop1}
-Lltop1 n2 n3 {ltop1}
-Rrtop2 n3 n4 {rtop2}
-Lltop2 n3 n4 {ltop2}
-Rrtop3 n4 n5 {rtop3}
-Lltop3 n4 n5 {ltop3}
-Rrtop4 n5 n6 {rtop4}
-Lltop4 n5 n6 {ltop4}
-Rrtop5 n6 n7 {rtop5}
-Lltop5 n6 n7 {ltop5}
-Rrtop6 n7 n8 {rtop6}
-Lltop6 n7 n8 {ltop6}
-Rrtop7 n8 n9 {rtop7}
-Lltop7 n8 n9 {ltop7}
-Rrtop8 n9 n10 {rtop8}
-Lltop8 n9 n10 {ltop8}
-Rrtop9 n10 n11 {rtop9}
-Lltop9 n10 n11 {ltop9}
-Rrpass0 n11 n12 {rpass0}
-Llpass0 n11 n12 {lpass0}
-Rrpass1 n12 n13 {rpass1}
-Llpass1 n12 n13 {lpass1}
-Rrpass2 n13 n14 {rpass2}
-Llpass2 n13 n14 {lpass2}
-Rrpass3 n14 n15 {rpass3}
-Llpass3 n14 n15 {lpass3}
-Rrpass4 n15 n16 {rpass4}
-Llpass4 n15 n16 {lpass4}
-Rrpass5 n16 n17 {rpass5}
-Llpass5 n16 n17 {lpass5}
-Rrpass6 n17 n18 {rpass6}
-Llpass6 n17 n18 {lpass6}
-Rrpass7 n18 n19 {rpass7}
-Llpass7 n18 n19 {lpass7}
-Rrpass8 n19 n20 {rpass8}
-Llpass8 n19 n20 {lpass8}
-Rrpass9 n20 LB {rpass9}
-Llpass9 n20 LB {lpass9}
-C1 LA SUB {shunt*cshunt/2}
-C2 LB SUB {shunt*cshunt/2}
+Rrs3 n1 n2 {rs3}
+Lls3 n1 n2 {ls3}
+Rrs4 n2 n3 {rs4}
+Lls4 n2 n3 {ls4}
+Rrs5 n3 n4 {rs5}
+Lls5 n3 n4 {ls5}
+Rrs6 n4 n5 {rs6}
+Lls6 n4 n5 {ls6}
+Rrs10 n5 n6 {rs10}
+Lls10 n5 n6 {ls10}
+Rrs11 n6 n7 {rs11}
+Lls11 n6 n7 {ls11}
+Rrs12 n7 n8 {rs12}
+Lls12 n7 n8 {ls12}
+Rrs13 n8 n9 {rs13}
+Lls13 n8 n9 {ls13}
+Rrs14 n9 n10 {rs14}
+Lls14 n9 n10 {ls14}
+Rrs15 n10 LB {rs15}
+Lls15 n10 LB {ls15}
+CoxLA LA sa {shunt*cox/2}
+RsubLA sa SUB {2*rsub}
+CsiLA sa SUB {csi/2}
+CoxLB LB sb {shunt*cox/2}
+RsubLB sb SUB {2*rsub}
+CsiLB sb SUB {csi/2}
 .ends inductor
 
 * A and B are the lead's ends and SUB the substrate under it
 .subckt lead A B SUB l=20e-6 w=6e-6
 .param lbar = {1.2566370614359173e-06/(2*3.141592653589793)*l*(ln(2*l/(w + 3e-06)) + 0.5 + 0.2235*(w + 3e-06)/l)}
-.param rtop = {0.011*l/w}
+.param rmetal = {0.011*l/w}
 .param cshunt = {3.6300810311287506e-11*l*(1.15*w/1.1229999999999998e-05 + 2.80*pow(3e-06/1.1229999999999998e-05, 0.222))}
-.param rtop0 = {0.2222883674080416*rtop}
-.param ltop0 = {rtop0/583568124.6702828}
-.param rtop1 = {0.13371646907062792*rtop}
-.param ltop1 = {rtop1/1845404443.8311913}
-.param rtop2 = {0.32796936689109146*rtop}
-.param ltop2 = {rtop2/5835681246.702828}
-.param rtop3 = {0.6477303250997661*rtop}
-.param ltop3 = {rtop3/18454044438.31191}
-.param rtop4 = {1.4159730576595653*rtop}
-.param ltop4 = {rtop4/58356812467.02828}
-.param rtop5 = {2.8991879651429673*rtop}
-.param ltop5 = {rtop5/184540444383.1191}
-.param rtop6 = {5.208481037315397*rtop}
-.param ltop6 = {rtop6/583568124670.2828}
-.param rtop7 = {9.156323581852984*rtop}
-.param ltop7 = {rtop7/1845404443831.1912}
-.param rtop8 = {16.59952012375546*rtop}
-.param ltop8 = {rtop8/5835681246702.828}
-.param rtop9 = {35.19238696155*rtop}
-.param ltop9 = {rtop9/18454044438311.91}
-.param lmain = {lbar - (ltop0/417330.5272068336 + ltop1/41733.95272068336 + ltop2/4174.295272068337 + ltop3/418.32952720683375 + ltop4/42.732952720683365 + ltop5/5.173295272068336 + ltop6/1.4173295272068338 + ltop7/1.0417329527206833 + ltop8/1.0041732952720683 + ltop9/1.0004173295272067)}
-R0 A n0 {rtop}
+.param wide = {(w/(w + 3e-06) - 0.4)/(0.8 - 0.4)}
+.param narrow = {1 - wide}
+.param fs3 = {10000000000.0}
+.param rs3 = {(1e-06 + 0.42435725487116205*wide)*rmetal}
+.param ls3 = {rs3/(2*3.141592653589793*fs3)}
+.param fs4 = {31622776601.683792}
+.param rs4 = {(1e-06 + 0.6233332378860053*narrow + 1.167133628011515*wide)*rmetal}
+.param ls4 = {rs4/(2*3.141592653589793*fs4)}
+.param fs5 = {100000000000.0}
+.param rs5 = {(1e-06 + 0.5606576855836025*narrow + 0.5561282799461841*wide)*rmetal}
+.param ls5 = {rs5/(2*3.141592653589793*fs5)}
+.param fs11 = {37947.33192202055/w}
+.param rs11 = {(1e-06 + 0.07112595521801558*narrow + 0.29117146710609426*wide)*rmetal}
+.param ls11 = {rs11/(2*3.141592653589793*fs11)}
+.param fs12 = {120000.0/w}
+.param rs12 = {(1e-06 + 0.7641921214409416*narrow + 0.24732045016234117*wide)*rmetal}
+.param ls12 = {rs12/(2*3.141592653589793*fs12)}
+.param fs13 = {379473.3192202055/w}
+.param rs13 = {(1e-06 + 0.4373606397369335*narrow + 0.6014184615433033*wide)*rmetal}
+.param ls13 = {rs13/(2*3.141592653589793*fs13)}
+.param fs14 = {1200000.0/w}
+.param rs14 = {(1e-06 + 6.529646633665821*narrow + 1.6410945117506794*wide)*rmetal}
+.param ls14 = {rs14/(2*3.141592653589793*fs14)}
+.param fs15 = {3794733.1922020554/w}
+.param rs15 = {(1e-06 + 6.602374798993451*wide)*rmetal}
+.param ls15 = {rs15/(2*3.141592653589793*fs15)}
+.param lmain = {lbar - (ls3 + ls4 + ls5 + ls11 + ls12 + ls13 + ls14 + ls15)}
+R0 A n0 {rmetal}
 L0 n0 n1 {lmain}
-Rrtop0 n1 n2 {rtop0}
-Lltop0 n1 n2 {ltop0}
-Rrtop1 n2 n3 {rtop1}
-Lltop1 n2 n3 {ltop1}
-Rrtop2 n3 n4 {rtop2}
-Lltop2 n3 n4 {ltop2}
-Rrtop3 n4 n5 {rtop3}
-Lltop3 n4 n5 {ltop3}
-Rrtop4 n5 n6 {rtop4}
-Lltop4 n5 n6 {ltop4}
-Rrtop5 n6 n7 {rtop5}
-Lltop5 n6 n7 {ltop5}
-Rrtop6 n7 n8 {rtop6}
-Lltop6 n7 n8 {ltop6}
-Rrtop7 n8 n9 {rtop7}
-Lltop7 n8 n9 {ltop7}
-Rrtop8 n9 n10 {rtop8}
-Lltop8 n9 n10 {ltop8}
-Rrtop9 n10 B {rtop9}
-Lltop9 n10 B {ltop9}
+Rrs3 n1 n2 {rs3}
+Lls3 n1 n2 {ls3}
+Rrs4 n2 n3 {rs4}
+Lls4 n2 n3 {ls4}
+Rrs5 n3 n4 {rs5}
+Lls5 n3 n4 {ls5}
+Rrs11 n4 n5 {rs11}
+Lls11 n4 n5 {ls11}
+Rrs12 n5 n6 {rs12}
+Lls12 n5 n6 {ls12}
+Rrs13 n6 n7 {rs13}
+Lls13 n6 n7 {ls13}
+Rrs14 n7 n8 {rs14}
+Lls14 n7 n8 {ls14}
+Rrs15 n8 B {rs15}
+Lls15 n8 B {ls15}
 C1 A SUB {cshunt/2}
 C2 B SUB {cshunt/2}
 .ends lead

@@ -24,20 +24,26 @@ def test_the_decks_netlist_becomes_ours():
     assert body[-1] == ".ends coils"
 
 
-def test_each_coil_gets_half_its_shunt_capacitance_at_each_end():
+def test_each_coil_gets_its_shunt_network_at_each_end():
     text = netlist(CASE.read_text(), "coils", PORTS, "coils.gds")
-    capacitors = [line.split() for line in lines(text) if line.startswith("C")]
-    half = Model(6.0, 2.0, 40.0, 1).shunt / 2
-    assert capacitors[0][1:3] == ["LA", "SUB"] and float(capacitors[0][3]) == pytest.approx(half, rel=1e-5)
-    assert capacitors[1][1:3] == ["LB", "SUB"] and float(capacitors[1][3]) == pytest.approx(half, rel=1e-5)
-    assert len(capacitors) == 6
+    elements = [line.split() for line in lines(text) if line[0] in "CR"]
+    coil = Model(6.0, 2.0, 40.0, 1)
+    resistance, silicon = coil.substrate
+    first = elements[:6]
+    assert [element[:3] for element in first] == [
+        ["Cox1a", "LA", "xl1a"], ["Rsub1a", "xl1a", "SUB"], ["Csi1a", "xl1a", "SUB"],
+        ["Cox1b", "LB", "xl1b"], ["Rsub1b", "xl1b", "SUB"], ["Csi1b", "xl1b", "SUB"],
+    ]
+    for element, value in zip(first, [coil.oxide / 2, 2 * resistance, silicon / 2] * 2):
+        assert float(element[3]) == pytest.approx(value, rel=1e-5)
+    assert len(elements) == 18
 
 
-def test_an_end_on_the_substrate_gets_no_capacitor():
+def test_an_end_on_the_substrate_gets_no_network():
     text = "\n".join([".SUBCKT stub LB|SUB LA", "1$1 LA LB|SUB LB|SUB inductor w=6u s=2u d=55.81u nr_r=1", ".ENDS stub"])
     result = lines(netlist(text, "stub", ["LA", "SUB"], "stub.gds"))
     assert result[1] == "XL1 LA SUB SUB inductor w=6e-06 s=2e-06 d=5.581e-05 nr_r=1 shunt=0"
-    assert [line.split()[1:3] for line in result if line.startswith("C")] == [["LA", "SUB"]]
+    assert [line.split()[1:3] for line in result if line[0] in "CR"] == [["LA", "xl1a"], ["xl1a", "SUB"], ["xl1a", "SUB"]]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -51,9 +57,10 @@ def test_an_end_on_the_substrate_gets_no_capacitor():
     (".SUBCKT other LA LB SUB\n.ENDS other\n", "not dut"),
     ("1$1 LA LB SUB inductor w=6u s=2u d=40u nr_r=1\n", "outside"),
     ("+ SUB\n", "continuation"),
+    (".SUBCKT dut LA LB SUB\n1$1 LA LB SUB inductor w=6u s=2u d=40u nr_r=4\n.ENDS dut\n", "1 to 3 turns"),
     ("", "no .SUBCKT"),
 ], ids=["other-device", "garbled-value", "missing-parameter", "half-turn", "two-terminals", "shorted-ports",
-        "missing-port", "other-cell", "outside", "continuation", "empty"])
+        "missing-port", "other-cell", "outside", "continuation", "four-turns", "empty"])
 def test_a_netlist_that_does_not_read_is_refused(text, message):
     with pytest.raises(ExtractionError, match=message):
         netlist(text, "dut", ["LA", "LB", "SUB"], "dut.gds")

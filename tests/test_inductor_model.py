@@ -8,7 +8,7 @@ from gamlay.build import write_gds
 from gamlay.cells import COILS
 from gamlay.extract import netlist, run_deck
 from gamlay.inductor import library, model
-from gamlay.inductor.model import MU0, Lead, Model, crowding, current_sheet, skin_frequency
+from gamlay.inductor.model import MU0, Lead, Model, ModelError, current_sheet, wheeler
 from gamlay.inductor.neumann import Segment, path_inductance
 from gamlay.inductor.readback import coils
 from gamlay.inductor.stack import read_stack, stack
@@ -24,13 +24,13 @@ GEOMETRIES = [(4.0, 2.0, 18.91, 1), (6.0, 2.0, 67.08, 1), (2.5, 2.0, 29.97, 2), 
 
 def test_wheeler_by_hand():
     # d_avg 46 um and fill 12/92 for a 6 um wide turn inside 40 um
-    assert Model(6.0, 2.0, 40.0, 1).inductance == pytest.approx(2.25 * MU0 * 46e-6 / (1 + 3.55 * 12 / 92), rel=1e-12)
-    assert Model(6.0, 2.0, 40.0, 1).inductance * 1e12 == pytest.approx(88.90, abs=0.01)
+    assert wheeler(6.0, 2.0, 40.0, 1) == pytest.approx(2.25 * MU0 * 46e-6 / (1 + 3.55 * 12 / 92), rel=1e-12)
+    assert Model(6.0, 2.0, 40.0, 1).wheeler * 1e12 == pytest.approx(88.90, abs=0.01)
 
 
 @pytest.mark.parametrize("geometry", GEOMETRIES, ids=lambda g: f"w{g[0]}-d{g[2]}-n{g[3]}")
 def test_wheeler_agrees_with_the_current_sheet_expression(geometry):
-    assert Model(*geometry).inductance == pytest.approx(current_sheet(*geometry), rel=0.10)
+    assert wheeler(*geometry) == pytest.approx(current_sheet(*geometry), rel=0.10)
 
 
 def pcell_default(name):
@@ -38,6 +38,8 @@ def pcell_default(name):
     return next(parameter.default for parameter in declaration.get_parameters() if parameter.name == name)
 
 
+@pytest.mark.miss("the kit PCell's 33.3 pH is a fixed default that includes its 30 um of feed lines, and the model "
+                  "of the loop alone gives 20.7 pH at 60 GHz, 38 % lower")
 def test_the_kit_pcell_default_against_its_own_estimate():
     width, spacing, diameter = (float(pcell_default(name).rstrip("u")) for name in ("w", "s", "d"))
     estimate = float(re.fullmatch(r"([\d.]+)pH", pcell_default("lEstim")).group(1)) * 1e-12
@@ -45,15 +47,16 @@ def test_the_kit_pcell_default_against_its_own_estimate():
     assert Model(width, spacing, diameter, 1).inductance == pytest.approx(estimate, rel=0.15)
 
 
-def test_the_inductance_at_60_ghz_is_wheelers():
+def test_the_series_inductance_at_60_ghz_is_the_closed_form():
     coil = Model(6.0, 2.0, 67.08, 1)
     series = coil.series(60e9)
     assert series.imag / (2 * math.pi * 60e9) == pytest.approx(coil.inductance, rel=1e-9)
 
 
-@pytest.mark.miss("Wheeler's L of the drawn 130 pH stub is 130.0 pH, and Neumann's integral over its read-back centre "
-                  "line with TopMetal2's 3 um thickness gives 114.2 pH, 12 % lower (129.4 pH for a thin sheet)")
-def test_a_drawn_stub_against_neumann(tmp_path):
+@pytest.mark.miss("the model follows the solve, 107.6 pH at DC for the drawn 130 pH stub, and Neumann's sum over its "
+                  "read-back centre line with bar self terms of TopMetal2's 3 um gives 114.2 pH, 6.1 % higher")
+def test_a_drawn_stub_at_dc_against_neumann(tmp_path):
+    # like with like: the model's DC inductance, lmain and every ladder inductor, against the DC sum
     record = COILS["stub_130ph"]
     path = tmp_path / "stub.gds"
     write_gds(record, "stub", path)
@@ -61,43 +64,27 @@ def test_a_drawn_stub_against_neumann(tmp_path):
     points = found.centre_line()
     thickness = stack().conductor("TopMetal2").thickness
     segments = [Segment(start, end, found.width, thickness) for start, end in zip(points, points[1:])]
-    assert path_inductance(segments) == pytest.approx(Model.of(record.coil).inductance, rel=0.05)
+    coil = Model.of(record.coil)
+    direct = coil.values["lmain"] + sum(coil.values[inductor] for _, inductor in model.section_names("coil"))
+    assert direct == pytest.approx(path_inductance(segments), rel=0.05)
+
+
+@pytest.mark.parametrize("turns", [0, 4, 1.5, True])
+def test_the_model_takes_one_to_three_turns(turns):
+    with pytest.raises(ModelError, match="1 to 3 turns"):
+        Model(6.0, 2.0, 40.0, turns)
 
 
 # loss
 
-def test_skin_frequency_and_crowding_by_hand():
-    # TopMetal2: 0.011 ohm per square of 3 um, so 3.3e-8 ohm m
-    assert skin_frequency("TopMetal2") == pytest.approx(3.3e-8 / (math.pi * MU0 * 9e-12), rel=1e-9)
-    assert skin_frequency("TopMetal2") / 1e9 == pytest.approx(0.9288, abs=1e-4)
-    assert crowding(skin_frequency("TopMetal2"), "TopMetal2") == pytest.approx(1 / (1 - math.exp(-1)), rel=1e-12)
-    assert crowding(0.0, "TopMetal2") == 1.0
-
-
 def test_dc_resistance_by_hand():
-    # 150.43 um of 6 um TopMetal2 at 0.011 ohm per square
+    # each side of the 6 um turn inside 40 um is a trapezoid, so its log-mean length counts:
+    # 16 tan(pi/8) w / ln(1 + 2w/d) = 151.56 um, less the 2 um gap, plus the two 1 um pin stubs
     coil = Model(6.0, 2.0, 40.0, 1)
-    assert coil.values["track"] * 1e6 == pytest.approx(150.4306, abs=1e-3)
-    assert coil.resistance(0.0) == pytest.approx(0.011 * 150.4306 / 6, rel=1e-4)
-
-
-@pytest.mark.parametrize("metal", ["TopMetal2", "TopMetal1"])
-def test_the_ladder_follows_the_crowding_curve(metal):
-    corner = skin_frequency(metal)
-    worst = 0.0
-    for step in range(101):
-        frequency = 1e9 * 200 ** (step / 100)
-        ladder = 1 + sum(share * (frequency / (multiple * corner)) ** 2 / (1 + (frequency / (multiple * corner)) ** 2)
-                         for share, multiple in zip(model.ladder(), model.CORNERS))
-        worst = max(worst, abs(ladder / crowding(frequency, metal) - 1))
-    assert worst < 0.01
-
-
-def test_the_series_resistance_follows_the_crowding_curve():
-    coil = Model(6.0, 2.0, 40.0, 1)
-    for frequency in (1e9, 60e9, 200e9):
-        expected = model.skin_resistance("TopMetal2", coil.values["track"] * 1e6, 6.0, frequency)
-        assert coil.resistance(frequency) == pytest.approx(expected, rel=0.01)
+    length = 16 * math.tan(math.pi / 8) * 6.0 / math.log(1 + 12.0 / 40.0)
+    assert length == pytest.approx(151.56, abs=0.01)
+    assert coil.values["track"] * 1e6 == pytest.approx(length, rel=1e-9)
+    assert coil.resistance(0.0) == pytest.approx(0.011 * length / 6, rel=1e-6)
 
 
 def test_a_two_turn_coil_adds_its_underpass_and_vias():
@@ -108,14 +95,14 @@ def test_a_two_turn_coil_adds_its_underpass_and_vias():
     assert values["rpass"] == pytest.approx(0.018 * (values["under"]) / 3e-6, rel=1e-9)
 
 
-def test_least_squares_solves_a_known_system():
-    rows = [[1.0, 0.0], [0.0, 1.0], [1.0, 1.0]]
-    assert model.least_squares(rows, [1.0, 2.0, 3.0]) == pytest.approx([1.0, 2.0])
-    with pytest.raises(ValueError):
-        model.least_squares([[0.0, 1.0], [0.0, 2.0]], [1.0, 2.0])
+def test_every_ladder_resistor_is_above_zero_where_its_features_are_zero():
+    # a one-turn coil has no proximity, and the widest track no narrow share
+    for geometry in ((2.0, 2.0, 10.49, 1), (12.0, 6.0, 200.0, 3), (12.0, 2.0, 38.77, 1)):
+        values = Model(*geometry).values
+        assert min(values[resistor] for resistor, _ in model.section_names("coil")) > 0
 
 
-# shunt capacitance
+# shunt network
 
 def magic_figures():
     """Magic's area and perimeter capacitance of TopMetal2 over the substrate, aF/um2 and aF/um."""
@@ -126,12 +113,44 @@ def magic_figures():
 
 
 @pytest.mark.parametrize("geometry", GEOMETRIES[:3], ids=lambda g: f"w{g[0]}-n{g[3]}")
-def test_shunt_capacitance_against_magics_figures(geometry):
+def test_oxide_capacitance_against_magics_figures(geometry):
     area, perimeter = magic_figures()
     coil = Model(*geometry)
-    length = coil.values["track"] * 1e6
+    length = coil.values["line"] * 1e6
     magic = (area * geometry[0] + 2 * perimeter) * length * 1e-18
-    assert coil.shunt == pytest.approx(magic, rel=0.3)
+    assert coil.oxide == pytest.approx(magic, rel=0.3)
+
+
+@pytest.mark.parametrize("geometry", GEOMETRIES, ids=lambda g: f"w{g[0]}-d{g[2]}-n{g[3]}")
+def test_the_silicon_is_a_dielectric_at_60_ghz(geometry):
+    # above a few GHz the substrate's R is far above the reactance of its own C, so the network's C is the
+    # oxide's and the silicon's in series; R shifts it by 1/(1 + (omega R C)^2) of the silicon's share, under 5 %
+    coil = Model(*geometry)
+    resistance, silicon = coil.substrate
+    series = coil.oxide * silicon / (coil.oxide + silicon)
+    assert 2 * math.pi * 60e9 * resistance * silicon > 4
+    assert coil.shunt(60e9) == pytest.approx(series, rel=0.05)
+    assert coil.shunt(60e9) < coil.oxide
+
+
+def test_the_substrate_by_hand():
+    # ind_160ph: the track's centre on a circle of equal perimeter, radius 38.54 um, spread over its 6 um and
+    # twice the 11.23 um oxide, the ring 23.72 um out on a circle of equal perimeter, 80.55 um, and the EPI's
+    # 3.75 um of 5 S/m weighed over a depth of one radius on the 2 S/m substrate
+    from scipy.special import ellipk
+    coil = Model(6.0, 2.0, 67.08, 1)
+    radius = (67.08 + 6.0) / 2 * 8 * math.tan(math.pi / 8) / math.pi * 1e-6
+    spread = (6.0 + 2 * 11.23) * 1e-6
+    ring = 4 * (79.08 / 2 + 0.3 * 79.08) / math.pi * 1e-6
+    k = 2 * math.sqrt(radius * ring) / (radius + ring)
+    geometry = (math.log(32 * radius / spread) / radius + math.log(32 * ring / 0.5e-6) / ring
+                - 2 * ellipk(k * k) / (radius + ring)) / (2 * math.pi**2)
+    sigma = 2.0 + 3.0 * 3.75e-6 / radius
+    assert (radius * 1e6, ring * 1e6, sigma) == pytest.approx((38.54, 80.55, 2.292), abs=0.01)
+    resistance, silicon = coil.substrate
+    assert resistance == pytest.approx(geometry / sigma, rel=0.01)
+    assert silicon == pytest.approx(11.9 * 8.8541878128e-12 / geometry, rel=0.01)
+    assert resistance * silicon == pytest.approx(11.9 * 8.8541878128e-12 / sigma, rel=1e-9)
 
 
 def test_the_stack_height_of_topmetal2_by_hand():
@@ -251,5 +270,8 @@ def test_the_leads_subcircuit_agrees_with_the_python_model(tmp_path):
         series = lead.series(frequency)
         expected = 1 / (1 / series + complex(0, 2 * math.pi * frequency * lead.shunt / 2))
         assert simulated == pytest.approx(expected, rel=1e-3)
-    # at 60 GHz a 30 um lead of 6 um is about 16 pH, and its loss a few tenths of an ohm
-    assert lead.series(60e9).imag / (2 * math.pi * 60e9) == pytest.approx(16e-12, rel=0.1)
+    # at 60 GHz a 30 um lead of 6 um has lost part of its internal inductance mu0 l / (8 pi), 1.5 pH, from
+    # Rosa's 14.78 pH at DC
+    internal = MU0 * 30e-6 / (8 * math.pi)
+    assert lead.inductance * 1e12 == pytest.approx(14.78, abs=0.01)
+    assert lead.inductance - internal < lead.series(60e9).imag / (2 * math.pi * 60e9) < lead.inductance

@@ -1,25 +1,22 @@
 """Magnetic coupling between the coils of two cells placed outline to outline.
 
-The mutual inductance is Neumann's integral over the two coils' centre lines, each taken as lying in one
-plane, and the coupling factor divides it by the geometric mean of the two coils' model inductances. The
-keep-out that every inductor cell carries is judged by the coupling of two such cells abutted side by side
-and stacked, as the abutment tile places them.
+The mutual inductance is the partial-element sum between the filaments of the two coils' traces at DC,
+with a few filaments across each piece, and the coupling factor divides it by the geometric mean of the two
+coils' model inductances at 60 GHz, which are lower than at DC, so the factor errs high. The keep-out that
+every inductor cell carries is judged by the coupling of two such cells abutted side by side and stacked,
+as the abutment tile places them.
 """
 
 import math
 
+from gamlay.inductor import trace
 from gamlay.inductor.coil import outline
 from gamlay.inductor.model import Model
-from gamlay.inductor.neumann import Segment, mutual_inductance
-from gamlay.inductor.stack import stack
+from gamlay.inductor.solve import Mesh, mutual as trace_mutual
 from gamlay.kit import DBU
 
-
-def path(coil, offset=(0.0, 0.0)):
-    """The coil's centre line as segments in um, moved by offset."""
-    thickness = stack().conductor("TopMetal2").thickness
-    points = [(x + offset[0], y + offset[1]) for x, y in coil.centre_line()]
-    return [Segment(start, end, coil.width, thickness) for start, end in zip(points, points[1:])]
+# two filaments across and two through every piece, which is plenty for coils a keep-out apart
+MESH = Mesh(surface=100.0, growth=1.0, largest=100.0, section=1000.0)
 
 
 def placement(first, second, direction):
@@ -37,7 +34,7 @@ def placement(first, second, direction):
 
 def mutual(first, second, offset):
     """The mutual inductance in H of two coils (records with .coil), second's centre at offset from first's."""
-    return mutual_inductance(path(first.coil), path(second.coil, offset))
+    return trace_mutual(trace.coil(first.coil), trace.coil(second.coil).moved(*offset), MESH)
 
 
 def coupling(first, second, direction):

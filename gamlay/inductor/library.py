@@ -1,7 +1,7 @@
 """Writes models/inductor.lib, the SPICE subcircuits of the coil and lead models, from gamlay.inductor.model.
 
 The coil's subcircuit takes the parameters that the kit's LVS deck extracts (w, s, d in metres and nr_r),
-and shunt, which an extraction that writes the shunt capacitance as capacitors of its own sets to 0. The
+and shunt, which an extraction that writes the shunt network as elements of its own sets to 0. The
 lead's takes its length l and width w in metres.
 """
 
@@ -9,7 +9,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from gamlay.inductor.model import METALS, formulas, lead_formulas, section_names
+from gamlay.inductor.model import formulas, lead_formulas, section_names
 
 FIRST_LINE = "* models/inductor.lib, written by `python3 -m gamlay.inductor.library` from gamlay's coil model; do not edit"
 DEFAULTS = "w=6e-6 s=2e-6 d=40e-6 nr_r=1 shunt=1"
@@ -26,6 +26,15 @@ def ladder_lines(sections, start, end):
     return lines
 
 
+def shunt_lines(end, node, switch="shunt*"):
+    """The shunt network at one end: half the oxide C to the silicon under it, then the substrate to SUB."""
+    return [
+        f"Cox{end} {end} {node} {{{switch}cox/2}}",
+        f"Rsub{end} {node} SUB {{2*rsub}}",
+        f"Csi{end} {node} SUB {{csi/2}}",
+    ]
+
+
 def text():
     lines = [
         FIRST_LINE,
@@ -34,10 +43,10 @@ def text():
     ]
     lines += [f".param {name} = {{{formula}}}" for name, formula in formulas()]
 
-    # DC resistance and main inductance, then the skin-effect ladder
+    # DC resistance and main inductance, then the skin-effect ladder, then the shunt network at each end
     lines += ["R0 LA n0 {rdc}", "L0 n0 n1 {lmain}"]
-    lines += ladder_lines(section_names(), 1, "LB")
-    lines += ["C1 LA SUB {shunt*cshunt/2}", "C2 LB SUB {shunt*cshunt/2}", ".ends inductor"]
+    lines += ladder_lines(section_names("coil"), 1, "LB")
+    lines += shunt_lines("LA", "sa") + shunt_lines("LB", "sb") + [".ends inductor"]
 
     # a lead from a coil to the circuit, drawn as a straight TopMetal2 strip
     lines += [
@@ -46,8 +55,8 @@ def text():
         f".subckt lead A B SUB {LEAD_DEFAULTS}",
     ]
     lines += [f".param {name} = {{{formula}}}" for name, formula in lead_formulas()]
-    lines += ["R0 A n0 {rtop}", "L0 n0 n1 {lmain}"]
-    lines += ladder_lines(section_names(METALS[:1]), 1, "B")
+    lines += ["R0 A n0 {rmetal}", "L0 n0 n1 {lmain}"]
+    lines += ladder_lines(section_names("lead"), 1, "B")
     lines += ["C1 A SUB {cshunt/2}", "C2 B SUB {cshunt/2}", ".ends lead"]
     return "\n".join(lines) + "\n"
 

@@ -12,12 +12,16 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from gamlay.geometry import layer
+from gamlay.inductor import trace
 from gamlay.inductor.coil import MARKER_TEXT
+from gamlay.inductor.shape import PIN_DEPTH, Coil
 from gamlay.kit import DBU
 from gamlay.readback import ReadbackError, load, top_cell
 
 # the deck's measuring limits: edges facing each other over at least this projection, in database units
 PROJECTION = 10
+# area in um2 by which a coil's trace may differ from its drawn metal, from rounding to the database unit
+SLIVER = 0.01
 
 
 @dataclass(frozen=True)
@@ -28,6 +32,11 @@ class DrawnCoil:
     turns: int
     box: tuple
     pieces: tuple
+    metal: dict = None
+
+    @property
+    def centre(self):
+        return ((self.box[0] + self.box[2]) / 2, (self.box[1] + self.box[3]) / 2)
 
     def centre_line(self):
         """Points of a one-turn coil's centre line in um, from one end to the other."""
@@ -73,6 +82,7 @@ def coils(path, cell=None):
             round(width * DBU, 4), round(spacing * DBU, 4), round(inner * DBU, 4), turns,
             tuple(round(v * DBU, 4) for v in (box.left, box.bottom, box.right, box.top)),
             tuple(pieces.each()),
+            {"TopMetal2": (metal2 & inside.sized(1)).merged() + pin_metal(metal2, marker), "TopMetal1": metal1 & inside},
         ))
     return sorted(found, key=lambda coil: (coil.box[1], coil.box[0]))
 
@@ -121,3 +131,40 @@ def unit(start, end):
 
 def dot(u, v):
     return u[0] * v[0] + u[1] * v[1]
+
+
+def pin_metal(metal2, marker):
+    """The TopMetal2 of the pin stubs just below the marker's bottom edge."""
+    box = marker.bbox()
+    below = db.Box(box.left, box.bottom - round(PIN_DEPTH / DBU), box.right, box.bottom)
+    return (metal2 & db.Region(below)).merged()
+
+
+def region(boxes):
+    found = db.Region()
+    for corners in boxes:
+        found.insert(db.Polygon([db.Point(round(x / DBU), round(y / DBU)) for x, y in corners]))
+    return found.merged()
+
+
+def traces(path, cell=None):
+    """(coil, trace) of every coil in the cell, each trace placed where its coil is drawn.
+
+    The trace is built from the read-back w, s, d and turns with the drawing's own geometry, and it is
+    refused unless its pieces and idle pads cover exactly the coil's drawn TopMetal2 (with the pin stubs)
+    and TopMetal1, so that the solve sees the shape as drawn.
+    """
+    found = []
+    for drawn in coils(path, cell):
+        place = f"at {drawn.box[0]:g},{drawn.box[1]:g}"
+        rebuilt = trace.coil(Coil(drawn.width, drawn.spacing, drawn.inner, drawn.turns)).moved(*drawn.centre)
+        for name in ("TopMetal2", "TopMetal1"):
+            mine = region([found_piece.corners for found_piece in rebuilt.pieces if found_piece.metal == name]
+                          + [corners for metal, corners in rebuilt.idle if metal == name])
+            drawn_metal = drawn.metal[name].merged()
+            difference = (mine ^ drawn_metal).area() * DBU * DBU
+            if difference > SLIVER:
+                raise trace.TraceError(f"the {name} of the inductor {place} differs from the trace of its read-back "
+                                       f"w, s, d and turns by {difference:.3g} um2")
+        found.append((drawn, rebuilt))
+    return found

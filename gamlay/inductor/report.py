@@ -1,129 +1,141 @@
-"""Prints the figures of doc/inductors.md: each signed-off coil cell's model at 60 GHz, the second estimates of
-L, and the coupling of abutted coil cells. `python3 -m gamlay.inductor.report`
+"""Prints the figures of doc/inductors.md as Markdown tables: each signed-off coil cell's L by Wheeler, by the
+partial-element solve and by the model, its loss, shunt network and self-resonance, how closely the model
+follows the solve over frequency, the coupling of abutted coil cells, what a closed ring would cost, and
+stage 1's coils with their leads. `python3 -m gamlay.inductor.report`
 """
 
 import math
+import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
-from gamlay.build import write_gds
 from gamlay.cells import CELLS, EXTRACTED
+from gamlay.inductor import fit, solve, trace
 from gamlay.inductor.coil import KEEP_OUT, KEEP_OUT_MIN, guard_ring, keep_out
-from gamlay.inductor.coupling import coupling, path
-from gamlay.inductor.model import CORNERS, Model, crowding, current_sheet, ladder, skin_frequency
-from gamlay.inductor.neumann import Segment, mutual_inductance, path_inductance
-from gamlay.inductor.readback import coils
-from gamlay.inductor.stack import stack
+from gamlay.inductor.coupling import MESH, coupling
+from gamlay.inductor.model import Lead, Model
 
 BAND = 60e9
+ROOT = Path(__file__).resolve().parents[2]
+# stage 1's coils as xschem/stage1.sch draws them: w, s, d, turns and the length and width of each lead
+STAGE = {"Lin": ((4.0, 2.0, 66.5, 1), (20.0, 4.0)), "Le": ((4.0, 2.0, 19.5, 1), (20.0, 4.0)),
+         "feed": ((8.0, 2.0, 62.0, 1), (20.0, 8.0))}
 
 
-def models(out):
-    print(f"{'cell':20} {'w':>5} {'s':>4} {'d':>7} {'n':>2} {'outer':>7} {'keep-out':>8} {'L pH':>7} "
-          f"{'L10 pH':>7} {'R60 ohm':>8} {'Q60':>5} {'C fF':>6} {'SRF GHz':>8}", file=out)
+def solved():
+    """The solve table's rows by geometry."""
+    return {(row.w, row.s, row.d, row.turns): row for row in fit.table() if row.use != "lead"}
+
+
+def row_of(table, coil):
+    key = (coil.width, coil.spacing, coil.inner, coil.turns)
+    if key not in table:
+        raise fit.TableError(f"the solve table has no coil w={key[0]} s={key[1]} d={key[2]} turns={key[3]}")
+    return table[key]
+
+
+def cells(out):
+    table = solved()
+    print("| cell | w | s | d | turns | Wheeler (pH) | solve (pH) | model (pH) | model/solve | R solve (ohm) | "
+          "R model (ohm) | Q | C oxide (fF) | C at 60 GHz (fF) | self-resonance (GHz) | keep-out (um) |", file=out)
+    print("|" + "---|" * 16, file=out)
     for name in EXTRACTED:
         coil = CELLS[name].coil
-        model = Model.of(coil)
-        low = model.series(10e9).imag / (2 * math.pi * 10e9)
-        print(f"{name:20} {coil.width:5g} {coil.spacing:4g} {coil.inner:7.2f} {coil.turns:2} {coil.outer:7.2f} "
-              f"{keep_out(coil.outer):8.2f} {model.inductance * 1e12:7.1f} {low * 1e12:7.1f} "
-              f"{model.resistance(BAND):8.3f} {model.quality(BAND):5.1f} {model.shunt * 1e15:6.2f} "
-              f"{resonance(model) / 1e9:8.1f}", file=out)
+        model, row = Model.of(coil), row_of(table, coil)
+        inductance, resistance = row.at(BAND)
+        print(f"| {name} | {coil.width:g} | {coil.spacing:g} | {coil.inner:.2f} | {coil.turns} | "
+              f"{model.wheeler * 1e12:.1f} | {inductance * 1e12:.1f} | {model.inductance * 1e12:.1f} | "
+              f"{model.inductance / inductance:.3f} | {resistance:.3f} | {model.resistance(BAND):.3f} | "
+              f"{model.quality(BAND):.1f} | {model.oxide * 1e15:.2f} | {model.shunt(BAND) * 1e15:.2f} | "
+              f"{model.self_resonance() / 1e9:.0f} | {keep_out(coil.outer):.2f} |", file=out)
 
 
-def resonance(model):
-    """The self-resonance with LB grounded, where the port's reactance first crosses zero, in Hz."""
-    low, high = 1e9, 1e13
-    if model.port(low).imag <= 0:
-        return low
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if model.port(middle).imag > 0 else (low, middle)
-    return low
-
-
-def estimates(out, folder):
-    """Wheeler against the current sheet, and against Neumann on the read-back centre line of one-turn cells."""
-    thickness = stack().conductor("TopMetal2").thickness
-    print(f"{'cell':20} {'Wheeler':>8} {'sheet':>8} {'Neumann':>8} {'thin':>8}  (pH; Neumann with "
-          f"{thickness:g} um of TopMetal2, thin with 0.01 um)", file=out)
-    for name in EXTRACTED:
-        record = CELLS[name]
-        coil = record.coil
-        wheeler = Model.of(coil).inductance
-        sheet = current_sheet(coil.width, coil.spacing, coil.inner, coil.turns)
-        row = f"{name:20} {wheeler * 1e12:8.1f} {sheet * 1e12:8.1f}"
-        if coil.turns == 1:
-            path = Path(folder) / f"{name}.gds"
-            write_gds(record, name, path)
-            drawn = coils(path)[0]
-            points = drawn.centre_line()
-            for height in (thickness, 0.01):
-                segments = [Segment(a, b, drawn.width, height) for a, b in zip(points, points[1:])]
-                row += f" {path_inductance(segments) * 1e12:8.1f}"
-        print(row, file=out)
+def deviations(out):
+    """The model's greatest deviation from the solve from 1 to 200 GHz, over every row of the table."""
+    print("| rows | geometries | worst L | where | worst R | where |", file=out)
+    print("|---|---|---|---|---|---|", file=out)
+    for use in ("cell", "held", "fit", "stage", "kit", "lead"):
+        rows = [row for row in fit.table() if row.use == use]
+        worst_l, worst_r = (0.0, ""), (0.0, "")
+        for row in rows:
+            model = Lead(row.length, row.w) if use == "lead" else Model(row.w, row.s, row.d, row.turns)
+            for frequency, inductance, resistance in zip(row.frequency[row.band], row.inductance[row.band],
+                                                         row.resistance[row.band]):
+                series = model.series(frequency)
+                error_l = series.imag / (2 * math.pi * frequency) / inductance - 1
+                error_r = series.real / resistance - 1
+                where = f"{row.name} at {frequency / 1e9:g} GHz"
+                worst_l = max(worst_l, (abs(error_l), f"{error_l * 100:+.2f} % | {where}"))
+                worst_r = max(worst_r, (abs(error_r), f"{error_r * 100:+.2f} % | {where}"))
+        print(f"| {use} | {len(rows)} | {worst_l[1]} | {worst_r[1]} |", file=out)
 
 
 def couplings(out):
-    names = EXTRACTED
     worst = {}
-    for first in names:
-        for second in names:
+    for first in EXTRACTED:
+        for second in EXTRACTED:
             for direction in ("right", "above"):
                 k = coupling(CELLS[first], CELLS[second], direction)
                 worst[first] = max(worst.get(first, (0.0, "", "")), (k, second, direction))
-    print(f"keep-out {KEEP_OUT:g} of the outer diameter, at least {KEEP_OUT_MIN:g} um; "
-          f"greatest |k| of each cell against every coil cell abutted beside it or on it", file=out)
+    print(f"Keep-out {KEEP_OUT:g} of the outer diameter, at least {KEEP_OUT_MIN:g} um.", file=out)
+    print("", file=out)
+    print("| cell | greatest coupling | with | placed |", file=out)
+    print("|---|---|---|---|", file=out)
     for name, (k, other, direction) in worst.items():
-        print(f"{name:20} {k * 100:5.2f} %  with {other} {direction}", file=out)
-
-
-def ladders(out):
-    """The skin-effect ladder's greatest deviation from the crowding curve from 1 to 200 GHz."""
-    for metal in ("TopMetal2", "TopMetal1"):
-        corner, worst = skin_frequency(metal), 0.0
-        for step in range(201):
-            frequency = 1e9 * 200 ** (step / 200)
-            ratios = [frequency / (multiple * corner) for multiple in CORNERS]
-            fitted = 1 + sum(share * ratio**2 / (1 + ratio**2) for share, ratio in zip(ladder(), ratios))
-            worst = max(worst, abs(fitted / crowding(frequency, metal) - 1))
-        print(f"{metal}: skin depth equals thickness at {corner / 1e9:.3f} GHz; the ladder's R is within "
-              f"{worst * 100:.3f} % of the crowding curve from 1 to 200 GHz", file=out)
+        print(f"| {name} | {k * 100:.2f} % | {other} | {direction} |", file=out)
 
 
 def closed_rings(out):
     """What the ring would cost at 60 GHz if it were closed, as a Metal1 loop on its centre line."""
-    metal = stack().conductor("Metal1")
     omega = 2 * math.pi * BAND
-    print(f"if the ring were closed: a Metal1 loop of {metal.sheet:g} ohm per square on the ring's centre line",
-          file=out)
+    print("| cell | L if the ring were closed | R if the ring were closed |", file=out)
+    print("|---|---|---|", file=out)
     for name in EXTRACTED:
         record = CELLS[name]
         box, half = guard_ring(record.coil, record.ring_width).inner, record.ring_width / 2
         x0, y0 = box.left / 1000 - half, box.bottom / 1000 - half
         x1, y1 = box.right / 1000 + half, box.top / 1000 + half
-        corners = [(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]
-        loop = [Segment(a, b, record.ring_width, metal.thickness) for a, b in zip(corners, corners[1:])]
-        mutual, own = mutual_inductance(path(record.coil), loop), path_inductance(loop)
-        resistance = metal.sheet * sum(segment.length for segment in loop) / record.ring_width
-        reflected = (omega * mutual) ** 2 / complex(resistance, omega * own)
+        loop = ring_trace(x0, y0, x1, y1, record.ring_width)
+        mutual = solve.mutual(trace.coil(record.coil), loop, MESH)
+        ring = solve.solve(loop, MESH)
+        reflected = (omega * mutual) ** 2 / ring.impedance(BAND)
         model = Model.of(record.coil)
-        print(f"{name:20} L {reflected.imag / omega / model.inductance * 100:+5.1f} %  "
-              f"R {reflected.real / model.resistance(BAND) * 100:+5.1f} %", file=out)
+        print(f"| {name} | {reflected.imag / omega / model.inductance * 100:+.1f} % | "
+              f"{reflected.real / model.resistance(BAND) * 100:+.1f} % |", file=out)
+
+
+def ring_trace(x0, y0, x1, y1, width):
+    """A closed Metal1 loop of width whose centre line is the box, mitred at its corners, clockwise."""
+    half = width / 2
+    inner = [(x0 + half, y0 + half), (x0 + half, y1 - half), (x1 - half, y1 - half), (x1 - half, y0 + half)]
+    outer = [(x0 - half, y0 - half), (x0 - half, y1 + half), (x1 + half, y1 + half), (x1 + half, y0 - half)]
+    pieces = [trace.piece("Metal1", (inner[k], inner[(k + 1) % 4]), (outer[k], outer[(k + 1) % 4])) for k in range(4)]
+    return trace.Trace(tuple(pieces))
+
+
+def stage(out):
+    """Stage 1's coils with their two leads: L, R and Q at 60 GHz by Wheeler, the solve and the model."""
+    rows = {row.name: row for row in fit.table()}
+    print("| coil | w, s, d (um) | Wheeler (pH) | solve (pH) | model (pH) | R solve (ohm) | R model (ohm) | "
+          "leads | L with leads (pH) | R with leads (ohm) | Q with leads |", file=out)
+    print("|" + "---|" * 11, file=out)
+    for name, ((w, s, d, turns), (length, width)) in STAGE.items():
+        model = Model(w, s, d, turns)
+        row = rows[f"stage1_{'lin' if name == 'Lin' else 'le' if name == 'Le' else 'feed'}"]
+        inductance, resistance = row.at(BAND)
+        whole = model.series(BAND) + 2 * Lead(length, width).series(BAND)
+        print(f"| {name} | {w:g}, {s:g}, {d:g} | {model.wheeler * 1e12:.1f} | {inductance * 1e12:.1f} | "
+              f"{model.inductance * 1e12:.1f} | {resistance:.3f} | {model.resistance(BAND):.3f} | "
+              f"2 x {length:g} by {width:g} um | {whole.imag / (2 * math.pi * BAND) * 1e12:.1f} | {whole.real:.3f} | "
+              f"{whole.imag / whole.real:.1f} |", file=out)
 
 
 def main():
-    with tempfile.TemporaryDirectory(prefix="gamlay-inductors-") as folder:
-        models(sys.stdout)
-        print(file=sys.stdout)
-        ladders(sys.stdout)
-        print(file=sys.stdout)
-        estimates(sys.stdout, folder)
-        print(file=sys.stdout)
-        couplings(sys.stdout)
-        print(file=sys.stdout)
-        closed_rings(sys.stdout)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    print(f"Printed by `python3 -m gamlay.inductor.report` on {commit.stdout.strip()}.\n")
+    for part in (cells, deviations, couplings, closed_rings, stage):
+        part(sys.stdout)
+        print()
     return 0
 
 

@@ -47,10 +47,15 @@ the records' ranges, how the cells are drawn and what sign-off found.
     make update-digests   # after a drawing is changed on purpose: writes tests/cases/drawings.digest again
 
 The kit has no inductor model, so `gamlay.inductor` models each coil from the geometry that the kit's LVS
-deck extracts, and `make update-models` writes that model again as the subcircuit `models/inductor.lib`.
-Magic can't extract an inductor either, so the coil cells are signed off on gamlay's own extraction
-(`gamlay.extract`): the kit's deck finds the devices, and each coil's shunt capacitance is written as
-capacitors beside it. `doc/inductors.md` describes the coils, the model and its figures.
+deck extracts. The model's closed forms are fitted to gamlay's own partial-element solve of the drawn coils,
+a study that runs outside CI and leaves its table in `models/coil_solve.csv`. `make update-fit` fits the
+closed forms to that table again into `models/coil_fit.toml`, and `make update-models` writes the model as
+the subcircuit `models/inductor.lib`. Magic can't extract an inductor either, so the coil cells are signed
+off on gamlay's own extraction (`gamlay.extract`): the kit's deck finds the devices, and each coil's shunt
+network is written beside it. `doc/inductors.md` describes the coils, the solve, the model and its figures.
+
+    make study-coils      # the solve of every check geometry, outside CI: models/coil_solve.csv
+    make bench-coils      # the solve's refinement check and its greatest coil on one core: doc/inductors/
 
 The noise figure of a chain of mismatched stages comes from `gamlay.noise.cascade_nf_db`, and
 `doc/cascade_noise.md` shows it on the per-stage table of the 22 nm paper.
@@ -87,8 +92,8 @@ corners. `doc/stage1.md` describes the stage and its figures.
 | folder | holds |
 |---|---|
 | `gamlay/` | the Python package: records, drawing, xschem views, readback, bench post scripts, RF figures, cascade noise, the sizing choice, own extraction |
-| `gamlay/inductor/` | TopMetal2 coils and stubs: their shape, records, read-back, model, coupling and report |
-| `models/` | `inductor.lib`, the coil model's subcircuit, written by `make update-models` |
+| `gamlay/inductor/` | TopMetal2 coils and stubs: their shape, records, read-back, trace, partial-element solve, fit, model, coupling and report |
+| `models/` | `inductor.lib`, the coil model's subcircuit (`make update-models`), the solve's table (`make study-coils`) and the fitted coefficients (`make update-fit`) |
 | `xschem/` | the LNA's stage schematics and symbols, and testbenches |
 | `benches/` | ngspice decks netlisted from the testbenches (`make update-benches` renews them) |
 | `scripts/` | the Magic script that writes LEF |

@@ -6,7 +6,11 @@ through a shunt inductor to a decoupled supply, and a series cmim matches it to 
 stands in for stage 2's input, which the stagger tuning puts in its place. The schematic is
 `xschem/stage1.sch`, and `make stages` netlists it as the subcircuit `stage1` with the ports RFIN, RFOUT,
 VDD, VSS and IREF. Every figure below comes from `make study-stage1` on commit 500db78, whose tables are
-in `doc/stage1/tables.md`.
+in `doc/stage1/tables.md`. That run used the coil model of modified Wheeler and a one-sided skin ladder,
+with the oxide capacitance alone to the substrate. The model now follows gamlay's partial-element solve
+(`doc/inductors.md`), which gives the drawn coils 16 to 38% less L, about half the loss and less shunt
+capacitance, so these figures no longer hold for the schematic as drawn until the stage is sized again on
+the new model.
 
 ## The circuit
 
@@ -40,9 +44,10 @@ slow_hot to over 2000 at fast_cold.
 
 Every coil meets a lead of at least 20 um at each end, which is what the floorplan expects, and the leads
 are instances of gamlay's `lead` subcircuit in `models/inductor.lib`. A lead is a straight TopMetal2
-strip: Rosa's bar inductance, the strip's sheet resistance with the same skin-effect ladder as the coils,
-and its oxide and fringe capacitance to the substrate. A 50 um lead of 6 um is 29.5 pH, as the strip
-formula gives by hand (`tests/test_inductor_model.py`).
+strip: Rosa's bar inductance at DC, the strip's sheet resistance with a skin-effect ladder of its own
+fitted to the solve of straight bars, and its oxide and fringe capacitance to the substrate. A 50 um lead
+of 6 um is 29.5 pH at DC, as the strip formula gives by hand, and 27.9 pH at 60 GHz
+(`tests/test_inductor_model.py`, `tests/test_fit.py`).
 
 ## Results at the three corners
 
