@@ -32,9 +32,10 @@ not yet.
      - high
      - Stubs take the loop expression of the coils, so each w, s, d and nr_r has one inductance. A drawn
        130 pH stub is checked against a Neumann integral over its own segments.
-     - ``test_a_drawn_stub_against_neumann`` in ``tests/test_inductor_model.py``, a listed miss. Over the
-       stub's read-back centre line with TopMetal2's 3 um thickness, Neumann gives 114.2 pH against
-       Wheeler's 130.0 pH ("Inductors and stubs", Checks on the model).
+     - ``test_a_drawn_stub_at_dc_against_neumann`` in ``tests/test_inductor_model.py``, a listed miss.
+       Over the stub's read-back centre line with TopMetal2's 3 um thickness, Neumann gives 114.2 pH
+       against the model's 107.6 pH at DC, which follows gamlay's partial-element solve ("Inductors and
+       stubs", Checks on the model).
    * - 2
      - The extracted netlist holds devices, coil models and wiring capacitance only. A 50 um TopMetal2
        lead of 6 um width is 0.2 nH/mm x 0.05 mm x (ln(100/9) + 0.5) = 29 pH, 12% of a 235 pH collector

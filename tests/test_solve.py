@@ -321,6 +321,7 @@ def test_coarse_solve_keeps_to_the_table(name, tmp_path):
     (0.4, 2.0, 0, "whole number from 1"),
     (0.4, 2.0, 1.5, "whole number from 1"),
     (0.4, 2.0, -1, "whole number from 1"),
+    (0.4, 2.0, True, "whole number from 1"),
 ])
 def test_mesh_refuses_bad_cells(surface, growth, split, message):
     with pytest.raises(ValueError, match=message):
@@ -336,3 +337,30 @@ def test_cells_are_graded_from_both_faces(size, mesh):
     assert widths.min() > 0
     assert widths.min() == pytest.approx(widths[0]) and widths[-1] == pytest.approx(widths[0])
     assert widths[0] < widths[len(widths) // 2]
+
+
+def test_a_refined_mesh_doubles_the_filaments_in_every_direction():
+    bar = trace.bar(30.0, 6.0)
+    coarse, fine = (solve.filaments(bar, mesh) for mesh in (solve.STANDARD, solve.STANDARD.refined()))
+    assert (coarse.section.max() + 1, fine.section.max() + 1) == (1, 2)
+    assert len(fine) == 8 * len(coarse)
+
+
+@pytest.mark.parametrize("tilt", [2e-12, -2e-12])
+def test_nearly_parallel_pieces_are_taken_as_parallel(tilt):
+    # two 50 um bars 5 um apart whose angles differ by 4e-12 rad about a rounding step of 1e-9 rad, against
+    # the same bars exactly parallel
+    def bars(angle):
+        pieces = []
+        for offset, turn in ((0.0, angle), (5.0, -angle)):
+            direction = np.array([math.cos(0.5000000005 + turn), math.sin(0.5000000005 + turn)])
+            normal = np.array([-direction[1], direction[0]])
+            start = normal * offset
+            side = (tuple(start - normal), tuple(start - normal + 50 * direction))
+            other = (tuple(start + normal), tuple(start + normal + 50 * direction))
+            pieces.append(trace.piece("TopMetal2", side, other))
+        return trace.Trace(tuple(pieces))
+
+    tilted, straight = (solve.solve(bars(angle), solve.COARSE).inductance(solve.DC) for angle in (tilt, 0.0))
+    assert math.isfinite(tilted)
+    assert tilted == pytest.approx(straight, rel=1e-6)

@@ -144,7 +144,7 @@ def lead_inductance(netlist, instance):
 
 
 def path_inductance(netlist, name, inner=None):
-    """Wheeler's L of the coil and Rosa's L of its two leads, in H."""
+    """The model's L of the coil at 60 GHz and Rosa's L of its two leads at DC, in H."""
     first, coil, last = COILS[name]
     leads = lead_inductance(netlist, first) + lead_inductance(netlist, last)
     return coil_model(netlist, coil, inner).inductance + leads

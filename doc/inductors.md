@@ -39,7 +39,7 @@ than s. The deck then reads exactly w, s, d and nr_r on every signed-off cell.
 The keep-out is 0.3 of the outer diameter, at least 10 um, on the left, top and right sides. There a
 p-tap guard ring gives the substrate its port SUB and the cell its outline. The ring is open in the
 middle of its top side (2 um), because a closed ring at the keep-out is a shorted turn. Closed, it would
-take 0.5 to 4.3% off L and add 3 to 79% to R at 60 GHz on the signed-off cells (see below). A cell
+take 0.2 to 3.9% off L and add 1.3 to 79% to R at 60 GHz on the signed-off cells (see below). A cell
 abutted on the top side bridges that opening with its own ring, so no ringed cell may sit against a coil
 cell's top. Under the pins the ring passes 1 um below the stubs, where the leads leave the cell over it.
 
@@ -63,7 +63,7 @@ to Via1) onto the ring, so LB is SUB. With the pin ground return LB stays a pin 
 The least inner diameter of one turn leaves room under the bottom flat for both pin stubs and the gap,
 (s + 2w) / tan(pi/8) - 2w. With more turns it leaves room on the innermost crossing's flat for the window
 and both via pads, 2 (0.914 (w + s) + pad + 0.01) / tan(pi/8), where pad is the length of the square
-TopVia2 array that the band holds. A two-turn coil of 250 pH is therefore only 2.5 um wide.
+TopVia2 array that the band holds. The two-turn ind_250ph is therefore only 2.5 um wide.
 
 | port | layer | net |
 |---|---|---|
@@ -71,101 +71,238 @@ TopVia2 array that the band holds. A two-turn coil of 250 pH is therefore only 2
 | LB | TopMetal2 | the other end (a stub with the ring return has none) |
 | SUB | Metal1 | guard ring and the coil's substrate terminal |
 
+## The partial-element solve
+
+The kit has no inductor model, and the analytic expressions that a coil is usually sized by do not fit
+TopMetal2's thick, one-turn coils at 60 GHz. So gamlay solves the drawn coil itself, in the manner of
+FastHenry, and fits the model's closed forms to that solve.
+
+`gamlay.inductor.readback.traces` reads a coil back out of the GDS as the deck does (w, s, d and nr_r),
+and `gamlay.inductor.trace` rebuilds its trace with the drawing's own geometry as straight pieces: the
+TopMetal2 bands, mitred at every bend, the pin stubs and the end gap, the 45 degree TopMetal2 path of
+each crossing and its TopMetal1 underpass. The read-back refuses the coil unless those pieces, with the
+far halves of the via pads where no current runs, cover its drawn TopMetal2 and TopMetal1 exactly, so a
+garbled drawing fails with the area by which it differs. The TopVia2 arrays are lumped resistances from
+the kit's 1.1 ohm per cut, and the current changes metal at the middle of each pad.
+
+`gamlay.inductor.solve` cuts each piece along its length into sections of at most 40 um, and each
+section's cross-section into filaments that start at 0.12 um on every face and double towards the
+middle up to 1.5 um, so that the 0.34 um skin depth at 60 GHz is resolved. Parallel filaments take
+Grover's closed form at the exact geometric mean distance of their two rectangles, and filaments at an
+angle the closed form of Neumann's integral for two straight lines in any position
+(`gamlay.inductor.partial`). A filament's resistance comes from the kit's sheet resistance and thickness.
+The filaments of a section are in parallel and the sections in series, and one symmetric
+eigendecomposition of the partial inductance matrix, scaled by the resistances, gives Z(f) at every
+frequency. Nothing of the solve runs in `make prims` or `make lna`.
+
+| check | result | bound | test |
+|---|---|---|---|
+| a 4 by 3 um bar, 50 um long, at DC, against Rosa and Grover's bar formula | +0.08 % | 1 % | `tests/test_solve.py` |
+| a 32-sided loop of 0.5 um square wire, radius 50 um, at DC, against mu0 R (ln(8R/a) - 7/4) | -0.29 % | 3 % | same |
+| a 3 by 3 um bar, 1 mm long, R at 200 GHz against rho l / (perimeter x skin depth) x 1.26 | +1.5 % | 10 % | same |
+| the same bar's L below its DC value, against mu0 l / (8 pi) | 42.1 against 50.0 pH | 10 % | same, a listed miss |
+| two small cells (ind_40ph, ind_250ph) solved again on a coarse mesh, against the table | L within 0.8 % from 1 to 200 GHz, R within 2.5 % to 50 GHz | 1 %, 3 % | same |
+| ind_160ph on a mesh with twice the filaments across, through and along | L -0.12 %, R -0.25 % | 1 %, 3 % | `make bench-coils` |
+
+The bar at 200 GHz keeps part of its internal inductance, R/omega = 13.5 pH, because its skin depth of
+0.20 um is still 7% of its side, and its surface current, crowded into the corners, has a larger mean
+distance than the uniform section. Both listed misses in `tests/test_solve.py` say so with their figures.
+Off CI, `make bench-coils` solves ind_160ph on the standard and on the refined mesh and inductor_max on
+the standard one, each on one core in a process of its own, and writes `doc/inductors/benchmark.md`. In
+its run on aa9acc6 the refined ind_160ph (7040 filaments against 880) moved L at 60 GHz by -0.12% and R
+by -0.25%, inside the bounds of 1% and 3%, and took 104 s and 2.4 GB. inductor_max, 9128 filaments on the
+standard mesh, took 192 s and 4.0 GB of peak memory.
+
+`make study-coils` solves 77 coils and 10 straight leads and writes `models/coil_solve.csv`: L and R from
+DC to 200 GHz at 20 frequencies. The coils are the 11 distinct geometries of the signed-off cells, a fit
+grid of 50 over the records' range (one to three turns, w from 2 to 12 um, s of 2, 5 and 6 um, d from
+the least to 200 um), the 12 geometries that the fit does not use (named in `tests/test_fit.py`), stage
+1's three coils and the kit PCell's default. The table in the repository was written on aa9acc6 in 3
+minutes 48 seconds with six workers.
+
 ## The model
 
 The model is one list of formulas in `gamlay.inductor.model`, which Python evaluates and
 `gamlay.inductor.library` writes into `models/inductor.lib` as `.subckt inductor LA LB SUB` with w, s, d,
-nr_r and shunt. The numbers it takes from the kit come from the interconnect stack file (thickness, sheet
-resistance and the dielectric under TopMetal2) and from the DRC rule file (TopVia2's size and space).
+nr_r and shunt. The numbers it takes from the kit come from the interconnect stack file and the DRC rule
+file, and its fitted coefficients from `models/coil_fit.toml`, which `make update-fit`
+(`gamlay.inductor.fit`) writes from the table.
 
 | part | how |
 |---|---|
-| L | modified Wheeler for an octagon, 2.25 mu0 n^2 d_avg / (1 + 3.55 rho) |
-| series R at DC | 0.011 ohm per square over the TopMetal2 track, 0.018 ohm per square over the underpasses, 1.1 ohm per TopVia2 cut |
-| skin effect | the current crowded into one skin depth at the underside (Yue and Wong), R(f) = R0 (t/delta) / (1 - exp(-t/delta)) |
-| shunt C | a line 11.23 um over the substrate in oxide of permittivity 4.10, with Sakurai and Tamaru's fringe term, half at each end |
+| L at 60 GHz | mu0 times the sum over the turns of r (a1 ln(8r / (w + t)) + a2), over each pair of 2 sqrt(r r') (a1 ln(8 sqrt(r r') / gap) + a3), and a4 n w |
+| series R at DC | 0.011 ohm per square over the TopMetal2 track, each turn's mitred sides at their log-mean length, 0.018 ohm per square over the underpasses, 1.1 ohm per TopVia2 cut |
+| skin effect | a ladder of sections in series, each a resistor in parallel with an inductor |
+| shunt, at each end | half the oxide capacitance, in series with twice the substrate's spreading resistance in parallel with half the silicon's capacitance |
+| leads | Rosa's bar inductance at DC, the strip's sheet resistance and a ladder of their own, the oxide capacitance |
 
-The skin effect is a ladder of ten sections in series, each a resistor in parallel with an inductor,
-with corners at half-decade steps of the frequency where the skin depth equals the metal's thickness
-(0.93 GHz for TopMetal2, 2.28 GHz for TopMetal1). The resistor shares are fitted by least squares when
-the model is first used, and the ladder follows the crowding curve within 0.062% from 1 to 200 GHz on
-both metals. Every resistor is an ordinary one, so ngspice gives it its 4kTR noise; a resistor whose value
-follows `hertz` would be noiseless. The ladder's inductors add the conductor's own reactance, so the main
-inductor is Wheeler's L less the ladder's inductance at 60 GHz, and the coil's inductance at 60 GHz is
-Wheeler's. Below the band it is higher, at 10 GHz by 2% on the largest coils and up to 27% on the
-narrowest (inductor_min).
+Each turn's radius r is taken kappa w inside the middle of its track, r = davg/2 - kappa w for one turn,
+and gap is the distance between two turns' radii. So the log term is that of davg / (w + t), moved to
+where the current runs at 60 GHz. The fit searches kappa from 0 to 0.5 and finds it at 0.5, the inner
+edge of the track (its unbounded optimum, 0.502, changes no figure). The coefficients are a1 = 1.0032,
+a2 = -0.5019, a3 = -1.9254 and a4 = 0.4226, fitted by least squares on the relative error over the
+signed-off cells and the fit grid. The least cells, inductor_min and stub_min (w 2 um, d 10.49 um),
+have flats of about 5 um, as long as w + t, where the bar formula is 6% off. The solve takes their
+pieces' self terms from the filament sum, and the closed form holds them within 1.84% at 60 GHz and the
+model within 2.2% from 1 to 200 GHz, inside the 3% that holds for every cell. Modified Wheeler (2.25 mu0 n^2 davg / (1 + 3.55 fill)) stays as a
+cross-check and reads 12 to 87% above the solve on the signed-off cells, most on small coils of wide
+track.
+
+The skin effect has sections at eight fixed corners, half a decade apart from 0.32 GHz, and at eight more
+that fall as 1/w, from 0.1 GHz at w = 12 um. Each section's resistor is a share of the track's DC
+resistance, and that share is a sum of five features of the geometry with non-negative coefficients:
+how near w is to 2 um or to 12 um, the curvature w / davg, the turns' proximity (n - 1) w / (w + s),
+and that proximity times w / (w + s). Its inductor sets the section's corner. Ten of the sixteen sections carry a
+share, and the leads' ladder, with the two width features alone, eight. Every resistor is an ordinary
+one, so ngspice gives it its 4kTR noise, and a section whose features are all zero for a coil still gets
+a share of 1e-6 so that no resistor is zero. The main inductor is the closed form less the ladder's
+inductance at 60 GHz, so the series L at 60 GHz is the closed form's.
+
+The substrate is a dielectric at 60 GHz. The kit gives no substrate resistivity, so the model takes IHP's
+public EM stackup of SG13G2: a 2 S/m substrate under a 3.75 um EPI layer of 5 S/m. The track's field
+reaches the silicon over its own width and twice the oxide's 11.23 um, on a circle whose perimeter is the
+winding's centre line. The spreading resistance to the guard ring, on a circle of the ring's perimeter
+with the records' 0.5 um width, is that of two coaxial rings on a half-space, from their potential
+coefficients. The conductivity of that path weighs the EPI over a depth of one radius, and the silicon's
+capacitance is eps_Si over the same geometry, so the product of the two is eps_Si over that conductivity.
+On ind_160ph the oxide capacitance is 23.6 fF, the silicon's 12.8 fF and the spreading resistance 3.6
+kohm, so omega R C is 17 at 60 GHz and the network shows 8.3 fF, close to the two capacitances in series.
+
+The model follows the solve over the whole table from 1 to 200 GHz (`gamlay.inductor.report` on aa9acc6):
+
+| rows | geometries | worst L | where | worst R | where |
+|---|---|---|---|---|---|
+| cell | 11 | -2.14 % | inductor_min at 200 GHz | +5.80 % | inductor_max at 200 GHz |
+| held | 12 | +1.90 % | w4_s2_d70_n3 at 1 GHz | +5.19 % | w11_s5_d190_n3 at 200 GHz |
+| fit | 50 | +1.96 % | w3_s2_d31.3_n3 at 200 GHz | +8.69 % | w12_s2_d38.77_n1 at 7 GHz |
+| stage | 3 | +1.00 % | stage1_lin at 1 GHz | +2.46 % | stage1_lin at 7 GHz |
+| kit | 1 | -0.33 % | kit_default at 57 GHz | +1.39 % | kit_default at 20 GHz |
+| lead | 10 | -2.00 % | lead_l20_w8 at 200 GHz | +7.25 % | lead_l20_w8 at 200 GHz |
+
+## Figures of the signed-off cells
+
+Printed by `python3 -m gamlay.inductor.report` on aa9acc6. L and R are the series branch at 60 GHz, Q is
+the model's series branch, C at 60 GHz is what the shunt network of both ends shows, and the
+self-resonance is where the reactance at LA, with LB grounded, falls through zero.
+
+| cell | w | s | d | turns | Wheeler (pH) | solve (pH) | model (pH) | model/solve | R solve (ohm) | R model (ohm) | Q | C oxide (fF) | C at 60 GHz (fF) | self-resonance (GHz) | keep-out (um) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ind_40ph | 4 | 2 | 18.91 | 1 | 40.0 | 24.4 | 24.5 | 1.005 | 0.703 | 0.710 | 13.0 | 6.70 | 3.05 | 846 | 10.00 |
+| ind_160ph | 6 | 2 | 67.08 | 1 | 160.0 | 125.2 | 125.6 | 1.003 | 1.626 | 1.647 | 28.7 | 23.57 | 8.30 | 222 | 23.73 |
+| ind_250ph | 2.5 | 2 | 29.97 | 2 | 250.0 | 182.9 | 185.7 | 1.015 | 6.157 | 5.978 | 11.7 | 21.00 | 5.79 | 220 | 13.20 |
+| stub_130ph | 6 | 2 | 55.81 | 1 | 130.0 | 98.3 | 98.5 | 1.003 | 1.389 | 1.409 | 26.4 | 19.90 | 7.22 | 269 | 20.34 |
+| inductor_min | 2 | 2 | 10.49 | 1 | 22.5 | 12.0 | 11.8 | 0.982 | 0.552 | 0.570 | 7.8 | 3.28 | 1.68 | 1678 | 10.00 |
+| inductor_mid | 5 | 3 | 54.00 | 2 | 448.7 | 351.1 | 352.0 | 1.003 | 5.243 | 5.071 | 26.2 | 42.26 | 9.83 | 122 | 24.00 |
+| inductor_max | 12 | 6 | 200.00 | 3 | 3740.6 | 3289.0 | 3251.0 | 0.988 | 15.270 | 16.075 | 76.2 | 299.78 | 34.71 | 21 | 88.80 |
+| inductor_turns2_min | 2 | 2 | 26.88 | 2 | 225.7 | 163.3 | 165.8 | 1.015 | 6.101 | 5.883 | 10.6 | 18.25 | 5.21 | 246 | 11.67 |
+| inductor_turns3_min | 12 | 6 | 136.00 | 3 | 2431.0 | 2101.6 | 2062.9 | 0.982 | 12.132 | 12.228 | 63.6 | 223.16 | 27.67 | 30 | 69.60 |
+| stub_min | 2 | 2 | 10.49 | 1 | 22.5 | 12.0 | 11.8 | 0.982 | 0.552 | 0.570 | 7.8 | 3.28 | 1.68 | 1678 | 10.00 |
+| stub_max | 12 | 2 | 199.85 | 1 | 498.7 | 445.7 | 444.2 | 0.997 | 2.919 | 2.927 | 57.2 | 84.30 | 22.25 | 72 | 67.16 |
+| stub_pin | 6 | 2 | 85.14 | 1 | 208.9 | 170.7 | 171.3 | 1.003 | 2.009 | 2.027 | 31.9 | 29.44 | 9.99 | 173 | 29.14 |
+
+The solve gives every coil less L than Wheeler's expression and about half the loss that a current in one
+skin depth under the track would. The shunt network keeps an eighth to a half of the oxide capacitance,
+so the self-resonances lie far above the band, except on the largest cells (inductor_max,
+inductor_turns3_min and stub_max).
 
 ## Sign-off
 
 Magic can't extract an inductor, so signoff's lvs runs the kit's deck on every coil cell, and each is
 signed off on gamlay's own extracted netlist (`gamlay.extract`, built by `make prims`). That netlist takes
-the devices and nets from the same deck, writes each coil as an instance of the model with shunt=0, and
-writes its shunt capacitance, computed from the same w, s, d and nr_r, as a capacitor from each end to the
-substrate. The capacitance is then counted once and is the cell's wiring, which signoff holds to at least
-half of what Magic finds. A planted fault (`coil_width_narrowed`, the flat sides drawn 2% narrow) must
-fail lvs.
-
-In `signoff run signoff/prims.toml` on db7032d (the CI run of that commit) every coil cell passed drc, lvs,
-pex and lef, and the planted fault failed lvs of ind_160ph on w. The four cells of ordinary use and the
-edge cells are:
-
-| cell | w | s | d | turns | L (pH) | L at 10 GHz (pH) | R at 60 GHz (ohm) | Q at 60 GHz | C (fF) | self-resonance (GHz) | keep-out (um) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ind_40ph | 4 | 2 | 18.91 | 1 | 40.0 | 45.6 | 1.633 | 9.2 | 6.70 | 450 | 10.00 |
-| ind_160ph | 6 | 2 | 67.08 | 1 | 160.0 | 172.2 | 3.538 | 17.0 | 23.57 | 117 | 23.73 |
-| ind_250ph | 2.5 | 2 | 29.97 | 2 | 250.0 | 280.0 | 10.946 | 8.6 | 21.00 | 99 | 13.20 |
-| stub_130ph | 6 | 2 | 55.81 | 1 | 130.0 | 140.3 | 2.988 | 16.4 | 19.90 | 141 | 20.34 |
-| inductor_min, stub_min | 2 | 2 | 10.49 | 1 | 22.5 | 28.5 | 1.741 | 4.9 | 3.28 | 897 | 10.00 |
-| inductor_mid | 5 | 3 | 54.00 | 2 | 448.7 | 475.9 | 8.484 | 19.9 | 42.26 | 52 | 24.00 |
-| inductor_turns2_min | 2 | 2 | 26.88 | 2 | 225.7 | 259.0 | 11.913 | 7.1 | 18.25 | 112 | 11.67 |
-| inductor_turns3_min | 12 | 6 | 136.00 | 3 | 2431 | 2478 | 13.811 | past resonance | 223.16 | 9.6 | 69.60 |
-| inductor_max | 12 | 6 | 200.00 | 3 | 3741 | 3804 | 18.497 | past resonance | 299.78 | 6.6 | 88.80 |
-| stub_max | 12 | 2 | 199.85 | 1 | 498.7 | 516.5 | 5.156 | 36.5 | 84.30 | 35 | 67.16 |
-| stub_pin | 6 | 2 | 85.14 | 1 | 208.9 | 224.1 | 4.420 | 17.8 | 29.44 | 91 | 29.14 |
-
-L is the model's at 60 GHz, Q is the series branch's, C is the whole shunt capacitance, and the
-self-resonance is where the reactance at LA, with LB grounded, crosses zero. These figures, the ladder's
-deviation and the cost of a closed ring were printed by `python3 -m gamlay.inductor.report` on 0520d05.
+the devices and nets from the same deck and writes each coil as an instance of the model with shunt=0.
+At each end it writes the shunt network of the same w, s, d and nr_r as elements of its own: the oxide
+capacitor to a node under the end, and the substrate's resistor and capacitor from there to the coil's
+substrate terminal. The network is then counted once, and its capacitors are the cell's wiring, which
+signoff holds to at least half of what Magic finds. A planted fault (`coil_width_narrowed`, the flat
+sides drawn 2% narrow) must fail lvs.
 
 ## Checks on the model
 
 | check | result | test |
 |---|---|---|
-| Wheeler against the current-sheet expression (Mohan et al.) at four geometries | within 2.2%, limit 10% | `tests/test_inductor_model.py` |
-| Wheeler for the kit PCell's default (w 2 um, s 2.1 um, d 15.48 um, one turn) against the PCell's own 33.3 pH | 35.1 pH, limit 15% | same |
-| ngspice on the netlist that the deck and `gamlay.extract` write, against the Python model, at 1, 60 and 200 GHz for ind_40ph, ind_250ph and stub_130ph | within 0.1% | same |
-| noise voltage of a coil at 60 GHz in ngspice against 4kT Re(Z) at 27 and 85 C | within 1% | same |
-| shunt C against Magic's area and perimeter capacitance of TopMetal2 | within 30% (ours is about 20% above) | same |
+| the committed coefficients against a fit of the committed table | equal within 1e-6 | `tests/test_fit.py` |
+| the closed form's L at 60 GHz against the solve, every cell and held-out geometry | within 1.85 %, limit 3 % | same |
+| the model's series R and L from 1 to 200 GHz against the solve, every cell, held-out and stage geometry | R within 5.8 %, L within 2.2 %, limits 10 % and 3 % | same |
+| each lead of the table, and a 50 um lead of 6 um at 60 GHz | R within 7.3 %, L within 2.0 %; 27.85 against 27.86 pH | same |
+| the fit does not use the held-out geometries | their removal changes no coefficient | same |
+| a garbled table or coefficient file | refused | same |
+| Wheeler against the current-sheet expression (Mohan et al.) at four geometries | within 10 % | `tests/test_inductor_model.py` |
+| the model's L of the kit PCell's default (w 2 um, s 2.1 um, d 15.48 um, one turn) against the PCell's 33.3 pH | 20.7 pH, a listed miss: that figure is a fixed default and includes the PCell's feed lines | same |
+| the drawn 130 pH stub's DC L against Neumann's sum over its read-back centre line | 107.6 against 114.2 pH, a listed miss | same |
+| the network's C at 60 GHz against C_ox C_si / (C_ox + C_si), and omega R C above 4 | within 5 % | same |
+| the substrate's R and C by hand, with the elliptic integral from scipy | within 1 % | same |
+| ngspice on the netlist that the deck and `gamlay.extract` write, through LA with the network, against the Python model at 1, 60 and 200 GHz | within 0.1 % | same |
+| noise voltage of a coil at 60 GHz in ngspice against 4kT Re(Z) at 27 and 85 C | within 1 % | same |
+| oxide C against Magic's area and perimeter capacitance of TopMetal2 | within 30 % | same |
 | geometry read back from the GDS against the record, every coil cell | within 2 nm | `tests/test_inductor.py` |
-| the deck's w, s, d and nr_r against the read-back, at one, two and three turns and a stub | within 1 nm | same |
-| two coplanar coils at ten diameters against the dipole approximation | within 5% | same |
-| the drawn 130 pH stub against Neumann's integral over its read-back centre line | a listed miss, below | `tests/test_inductor_model.py` |
+| the trace against the drawn metal, and garbled drawings | exact, refused | `tests/test_solve.py` |
 
-Neumann's integral disagrees with Wheeler on one-turn loops. Over the read-back centre line of
-stub_130ph, with the partial self inductance of a bar of TopMetal2's 3 um thickness, it gives 114.2 pH
-against Wheeler's 130.0 pH, 12% lower, and 129.4 pH for a thin sheet. Mohan's expressions were fitted to
-thin conductors, and a thick track has a larger geometric mean distance, so the one-turn coils may be 10
-to 14% below the model (31.7 against 40.0 pH on ind_40ph, 142.8 against 160.0 pH on ind_160ph). Nothing
-here decides between the two without a field solver. The kit's only figure, its estimate of 33.3 pH for
-its default PCell, lies 5% below Wheeler's 35.1 pH for the loop alone, but that PCell also holds 30 um of
-leads inside its marker, so it does not settle the question either. The matching networks of the LNA should therefore be judged with
-every L moved by the full spread, which is the 5% peak shift of the stagger-tuning check and more. The
-case stays in as a listed miss, with its figures, so that it is seen on every run.
+Neumann's sum over the centre line takes each side as a bar with the bar formula's self term and the
+sides' mutual terms between their centre lines, which meet at the corners. On a coil whose sides are
+little longer than w + t that overstates L, and the solve, whose filaments resolve the corners, gives
+6% less. The test stays a listed miss with its figures.
 
 ## Keep-out
 
-The coupling of two coils is Neumann's integral over their centre lines, divided by the geometric mean
-of their model inductances. With the keep-out above, every pair of signed-off coil cells abutted side by
-side or stacked, in both orders, couples by at most 1.55% (stub_max on inductor_max), under the 2% that
-the plan asks for. The greatest coupling of each of the four cells of ordinary use is 1.10% (ind_40ph),
-1.48% (ind_160ph), 1.30% (ind_250ph) and 1.45% (stub_130ph). A coil cell may therefore sit against
-another on any side but its top, and the floorplan counts its outline as its area. These figures are
-from `python3 -m gamlay.inductor.report` on 0520d05, and `tests/test_inductor.py` holds every pair under 2%.
+The coupling of two coils is the partial-element mutual inductance of their traces at DC, with two
+filaments across and two through each piece, divided by the geometric mean of their model inductances at
+60 GHz. Those are below the DC values, so the factor errs high. Keep-out 0.3 of the outer diameter, at least 10 um. With it every pair of
+signed-off coil cells abutted side by side or stacked, in both orders, couples by at most 1.73% (ind_40ph
+under ind_250ph), under the 2% that the plan asks for. A coil cell may therefore sit against another on
+any side but its top, and the floorplan counts its outline as its area. These figures are from
+`python3 -m gamlay.inductor.report` on aa9acc6, and `tests/test_inductor.py` holds every pair under 2%.
+
+| cell | greatest coupling | with | placed |
+|---|---|---|---|
+| ind_40ph | 1.73 % | ind_250ph | above |
+| ind_160ph | 1.51 % | inductor_mid | above |
+| ind_250ph | 1.43 % | inductor_mid | above |
+| stub_130ph | 1.62 % | inductor_mid | above |
+| inductor_min | 1.39 % | inductor_turns2_min | above |
+| inductor_mid | 1.38 % | inductor_mid | above |
+| inductor_max | 1.57 % | inductor_max | above |
+| inductor_turns2_min | 1.42 % | ind_250ph | above |
+| inductor_turns3_min | 1.68 % | inductor_max | above |
+| stub_min | 1.39 % | inductor_turns2_min | above |
+| stub_max | 1.72 % | inductor_max | above |
+| stub_pin | 1.35 % | stub_pin | above |
+
+A closed ring would cost, at 60 GHz:
+
+| cell | L if the ring were closed | R if the ring were closed |
+|---|---|---|
+| ind_40ph | -0.9 % | +7.7 % |
+| ind_160ph | -2.4 % | +36.3 % |
+| ind_250ph | -1.9 % | +13.0 % |
+| stub_130ph | -2.3 % | +32.2 % |
+| inductor_min | -0.2 % | +1.3 % |
+| inductor_mid | -3.2 % | +23.4 % |
+| inductor_max | -3.9 % | +36.4 % |
+| inductor_turns2_min | -1.7 % | +11.0 % |
+| inductor_turns3_min | -2.8 % | +78.6 % |
+| stub_min | -0.2 % | +1.3 % |
+| stub_max | -3.9 % | +28.9 % |
+| stub_pin | -3.2 % | +27.9 % |
+
+## Stage 1's coils
+
+Stage 1's coils as `xschem/stage1.sch` draws them, each with its two 20 um leads, at 60 GHz
+(`gamlay.inductor.report` on aa9acc6). The old model gave Lin 165.9 pH and 5.12 ohm, and with its leads a
+Q of 11.6, Le 41.4 pH and 1.68 ohm (Q 8.8), and the feed 140.8 pH and 2.54 ohm (Q 19.7).
+
+| coil | w, s, d (um) | Wheeler (pH) | solve (pH) | model (pH) | R solve (ohm) | R model (ohm) | leads | L with leads (pH) | R with leads (ohm) | Q with leads |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Lin | 4, 2, 66.5 | 165.9 | 132.9 | 133.6 | 1.979 | 2.008 | 2 x 20 by 4 um | 150.9 | 2.329 | 24.4 |
+| Le | 4, 2, 19.5 | 41.4 | 25.5 | 25.6 | 0.720 | 0.726 | 2 x 20 by 4 um | 42.9 | 1.047 | 15.4 |
+| feed | 8, 2, 62 | 140.8 | 106.6 | 106.5 | 1.319 | 1.340 | 2 x 20 by 8 um | 120.5 | 1.543 | 29.4 |
 
 ## What is not modelled
 
 The kit gives no temperature coefficient for TopMetal2, so the model's resistance does not follow
-temperature, though its noise does. The substrate's own loss is left out, as are the overlap capacitance
-of the underpasses (about 0.1 fF a crossing) and the 1 um pin stubs. The abutment tile does not hold the
-coils yet, because a tile that holds one is signed off on gamlay's own extraction, which takes inductors
-only and does not carry the wiring capacitance of the tile's other cells.
+temperature, though its noise does. The substrate's eddy currents are left out, since its skin depth is
+about 1.5 mm at 60 GHz, as are the backside of the die, the overlap capacitance of the underpasses (about
+0.1 fF a crossing) and the currents of neighbouring cells. A lead's shunt is its oxide capacitance alone,
+without the substrate behind it, which overstates it. The substrate network takes the ring as a circle
+of its perimeter and the records' default ring width. The abutment tile does not hold the coils yet,
+because a tile that holds one is signed off on gamlay's own extraction, which takes inductors only and
+does not carry the wiring capacitance of the tile's other cells.
