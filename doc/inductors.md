@@ -139,20 +139,20 @@ file, and its fitted coefficients from `models/coil_fit.toml`, which `make updat
 Each turn's radius r is taken kappa w inside the middle of its track, r = davg/2 - kappa w for one turn,
 and gap is the distance between two turns' radii. So the log term is that of davg / (w + t), moved to
 where the current runs at 60 GHz. The fit searches kappa from 0 to 0.5 and finds it at 0.5, the inner
-edge of the track (its unbounded optimum, 0.502, changes no figure). The coefficients are a1 = 1.0032,
-a2 = -0.5019, a3 = -1.9254 and a4 = 0.4226, fitted by least squares on the relative error over the
-signed-off cells and the fit grid. The least cells, inductor_min and stub_min (w 2 um, d 10.49 um),
-have flats of about 5 um, as long as w + t, where the bar formula is 6% off. The solve takes their
-pieces' self terms from the filament sum, and the closed form holds them within 1.84% at 60 GHz and the
-model within 2.2% from 1 to 200 GHz, inside the 3% that holds for every cell. Modified Wheeler (2.25 mu0 n^2 davg / (1 + 3.55 fill)) stays as a
-cross-check and reads 12 to 87% above the solve on the signed-off cells, most on small coils of wide
-track.
+edge of the track (its unbounded optimum, 0.502, moves no worst figure by more than 0.01%). The
+coefficients are a1 = 1.0032, a2 = -0.5019, a3 = -1.9254 and a4 = 0.4226, fitted by least squares on the
+relative error over the signed-off cells and the fit grid. The least cells, inductor_min and stub_min (w
+2 um, d 10.49 um), have flats of about 5 um, as long as w + t, where the bar formula is 6% off. The solve
+takes their pieces' self terms from the filament sum, and the closed form holds them within 1.84% at 60
+GHz and the model within 2.2% from 1 to 200 GHz, inside the 3% that holds for every cell. Modified
+Wheeler (2.25 mu0 n^2 davg / (1 + 3.55 fill)) stays as a cross-check and reads 12 to 87% above the solve
+on the signed-off cells, most on small coils of wide track.
 
 The skin effect has sections at eight fixed corners, half a decade apart from 0.32 GHz, and at eight more
 that fall as 1/w, from 0.1 GHz at w = 12 um. Each section's resistor is a share of the track's DC
-resistance, and that share is a sum of five features of the geometry with non-negative coefficients:
-how near w is to 2 um or to 12 um, the curvature w / davg, the turns' proximity (n - 1) w / (w + s),
-and that proximity times w / (w + s). Its inductor sets the section's corner. Ten of the sixteen sections carry a
+resistance, and that share is a sum of five features of the geometry with non-negative coefficients: how
+near w is to 2 um or to 12 um, the curvature w / davg, the turns' proximity (n - 1) w / (w + s), and that
+proximity times w / (w + s). Its inductor sets the section's corner. Ten of the sixteen sections carry a
 share, and the leads' ladder, with the two width features alone, eight. Every resistor is an ordinary
 one, so ngspice gives it its 4kTR noise, and a section whose features are all zero for a coil still gets
 a share of 1e-6 so that no resistor is zero. The main inductor is the closed form less the ladder's
@@ -246,11 +246,12 @@ little longer than w + t that overstates L, and the solve, whose filaments resol
 
 The coupling of two coils is the partial-element mutual inductance of their traces at DC, with two
 filaments across and two through each piece, divided by the geometric mean of their model inductances at
-60 GHz. Those are below the DC values, so the factor errs high. Keep-out 0.3 of the outer diameter, at least 10 um. With it every pair of
-signed-off coil cells abutted side by side or stacked, in both orders, couples by at most 1.73% (ind_40ph
-under ind_250ph), under the 2% that the plan asks for. A coil cell may therefore sit against another on
-any side but its top, and the floorplan counts its outline as its area. These figures are from
-`python3 -m gamlay.inductor.report` on aa9acc6, and `tests/test_inductor.py` holds every pair under 2%.
+60 GHz. Those are below the DC values, so the factor errs high. Keep-out 0.3 of the outer diameter, at
+least 10 um. With it every pair of signed-off coil cells abutted side by side or stacked, in both orders,
+couples by at most 1.73% (ind_40ph under ind_250ph), under the 2% that the plan asks for. A coil cell may
+therefore sit against another on any side but its top, and the floorplan counts its outline as its area.
+These figures are from `python3 -m gamlay.inductor.report` on aa9acc6, and `tests/test_inductor.py` holds
+every pair under 2%.
 
 | cell | greatest coupling | with | placed |
 |---|---|---|---|
