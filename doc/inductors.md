@@ -216,6 +216,10 @@ substrate terminal. The network is then counted once, and its capacitors are the
 signoff holds to at least half of what Magic finds. A planted fault (`coil_width_narrowed`, the flat
 sides drawn 2% narrow) must fail lvs.
 
+In `signoff run signoff/prims.toml` of the CI run on c11c0b1 every coil and stub cell passed drc, lvs,
+pex and lef on that extraction, and `coil_width_narrowed` failed lvs of ind_160ph on w (5.88 against
+6 um).
+
 ## Checks on the model
 
 | check | result | test |
