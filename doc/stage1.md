@@ -8,7 +8,7 @@ stands in for stage 2's input, which the stagger tuning puts in its place. The s
 VDD, VSS and IREF. Every figure below comes from `make study-stage1` on commit 500db78, whose tables are
 in `doc/stage1/tables.md`. That run used the coil model of modified Wheeler and a one-sided skin ladder,
 with the oxide capacitance alone to the substrate. The model now follows gamlay's partial-element solve
-(`doc/inductors.md`), which gives the drawn coils 16 to 38% less L, about half the loss and less shunt
+(`doc/inductors.md`), which gives stage 1's coils 19 to 38% less L, about half the loss and less shunt
 capacitance, so these figures no longer hold for the schematic as drawn until the stage is sized again on
 the new model.
 
