@@ -26,10 +26,10 @@ def ladder_lines(sections, start, end):
     return lines
 
 
-def shunt_lines(end, node, switch="shunt*"):
+def shunt_lines(end, node):
     """The shunt network at one end: half the oxide C to the silicon under it, then the substrate to SUB."""
     return [
-        f"Cox{end} {end} {node} {{{switch}cox/2}}",
+        f"Cox{end} {end} {node} {{shunt*cox/2}}",
         f"Rsub{end} {node} SUB {{2*rsub}}",
         f"Csi{end} {node} SUB {{csi/2}}",
     ]

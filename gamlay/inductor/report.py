@@ -17,9 +17,9 @@ from gamlay.inductor.model import Lead, Model
 
 BAND = 60e9
 ROOT = Path(__file__).resolve().parents[2]
-# stage 1's coils as xschem/stage1.sch draws them: w, s, d, turns and the length and width of each lead
-STAGE = {"Lin": ((4.0, 2.0, 66.5, 1), (20.0, 4.0)), "Le": ((4.0, 2.0, 19.5, 1), (20.0, 4.0)),
-         "feed": ((8.0, 2.0, 62.0, 1), (20.0, 8.0))}
+# stage 1's coils, whose geometry is in the solve table, and the length and width of each of their leads
+# as xschem/stage1.sch draws them
+STAGE = {"stage1_lin": ("Lin", (20.0, 4.0)), "stage1_le": ("Le", (20.0, 4.0)), "stage1_feed": ("feed", (20.0, 8.0))}
 
 
 def solved():
@@ -115,13 +115,16 @@ def ring_trace(x0, y0, x1, y1, width):
 
 def stage(out):
     """Stage 1's coils with their two leads: L, R and Q at 60 GHz by Wheeler, the solve and the model."""
-    rows = {row.name: row for row in fit.table()}
+    rows = {row.name: row for row in fit.table() if row.use == "stage"}
+    if set(rows) != set(STAGE):
+        raise fit.TableError(f"the solve table's stage rows are {sorted(rows)}, not {sorted(STAGE)}")
     print("| coil | w, s, d (um) | Wheeler (pH) | solve (pH) | model (pH) | R solve (ohm) | R model (ohm) | "
           "leads | L with leads (pH) | R with leads (ohm) | Q with leads |", file=out)
     print("|" + "---|" * 11, file=out)
-    for name, ((w, s, d, turns), (length, width)) in STAGE.items():
-        model = Model(w, s, d, turns)
-        row = rows[f"stage1_{'lin' if name == 'Lin' else 'le' if name == 'Le' else 'feed'}"]
+    for key, (name, (length, width)) in STAGE.items():
+        row = rows[key]
+        w, s, d = row.w, row.s, row.d
+        model = Model(w, s, d, row.turns)
         inductance, resistance = row.at(BAND)
         whole = model.series(BAND) + 2 * Lead(length, width).series(BAND)
         print(f"| {name} | {w:g}, {s:g}, {d:g} | {model.wheeler * 1e12:.1f} | {inductance * 1e12:.1f} | "

@@ -148,25 +148,32 @@ def groups(angles):
     return found
 
 
-def cross_inductance(first, second, rows=512):
-    """The partial inductance between every filament of first and every filament of second, (N1, N2) in H."""
+def cross_inductance(first, second, rows=512, symmetric=False):
+    """The partial inductance between every filament of first and every filament of second, (N1, N2) in H.
+
+    With symmetric, second is first, and each pair of direction groups is computed once and mirrored.
+    """
     matrix = np.zeros((len(first), len(second)))
     ours, theirs = groups(line_angles(first)), groups(line_angles(second))
-    for angle, mine in ours:
-        for other, yours in theirs:
+    for g, (angle, mine) in enumerate(ours):
+        for h, (other, yours) in enumerate(theirs):
+            if symmetric and h < g:
+                continue
             sine = abs(math.sin(angle - other))
             if abs(math.cos(angle - other)) < partial.PERPENDICULAR:
                 continue
             for low in range(0, len(mine), rows):
                 block = mine[low:low + rows]
-                matrix[np.ix_(block, yours)] = pair_block(first, block, second, yours, parallel=sine < partial.PARALLEL)
+                values = pair_block(first, block, second, yours, parallel=sine < partial.PARALLEL)
+                matrix[np.ix_(block, yours)] = values
+                if symmetric:
+                    matrix[np.ix_(yours, block)] = values.T
     return matrix
 
 
 def inductance_matrix(found):
     """The partial inductance of every pair of filaments, in H, as a symmetric (N, N) array."""
-    matrix = cross_inductance(found, found)
-    return (matrix + matrix.T) / 2
+    return cross_inductance(found, found, symmetric=True)
 
 
 def pair_block(first, block, second, others, parallel):

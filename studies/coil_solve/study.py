@@ -10,6 +10,7 @@ models/coil_solve.csv, from which gamlay.inductor.fit takes the model's closed f
 
 import argparse
 import csv
+import math
 import subprocess
 import sys
 import time
@@ -96,7 +97,7 @@ def rows_of(solution, name, use, w, s, d, turns, length):
     rows = []
     for frequency in FREQUENCIES_GHZ:
         impedance = solution.impedance(frequency * 1e9)
-        inductance = impedance.imag / (2 * 3.141592653589793 * frequency * 1e9)
+        inductance = impedance.imag / (2 * math.pi * frequency * 1e9)
         rows.append((name, use, w, s, d, turns, length, solution.filaments, frequency,
                      f"{inductance * 1e12:.4f}", f"{impedance.real:.5f}"))
     return rows
