@@ -32,10 +32,11 @@ not yet.
      - high
      - Stubs take the loop expression of the coils, so each w, s, d and nr_r has one inductance. A drawn
        130 pH stub is checked against a Neumann integral over its own segments.
-     - ``test_a_drawn_stub_at_dc_against_neumann`` in ``tests/test_inductor_model.py``, a listed miss.
-       Over the stub's read-back centre line with TopMetal2's 3 um thickness, Neumann gives 114.2 pH
-       against the model's 107.6 pH at DC, which follows gamlay's partial-element solve ("Inductors and
-       stubs", Checks on the model).
+     - ``test_a_drawn_stub_at_dc_against_neumann`` in ``tests/test_inductor_model.py``. Over the read-back
+       centre line of stub_130ph (246.12 um) with TopMetal2's 3 um thickness, Neumann gives 147.4 pH
+       against the model's 140.6 pH at DC, within the test's 5%. The stub of 202.83 um that the cell was
+       on the older coil model stays as a listed miss, 114.2 against 107.6 pH. The model follows gamlay's
+       partial-element solve ("Inductors and stubs", Checks on the model).
    * - 2
      - The extracted netlist holds devices, coil models and wiring capacitance only. A 50 um TopMetal2
        lead of 6 um width is 0.2 nH/mm x 0.05 mm x (ln(100/9) + 0.5) = 29 pH, 12% of a 235 pH collector

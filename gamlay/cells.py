@@ -1,11 +1,12 @@
 """The primitive cells that `make prims` builds and signoff/prims.toml signs off.
 
 PRIMITIVES are the cells of ordinary use, and the abutment tile holds every ordered pair of them. COILS are
-the inductors and stubs of ordinary use, which the tile does not hold yet. STAGES are the cells that the
-LNA's stage schematics place, at the sizes that the sizing study chose. EDGES draws each record's fields
-at their least and greatest values and at values between, so that sign-off judges the whole range that a
-record accepts. `python3 -m gamlay.cells` prints every name for the Makefile, and with --extracted the
-cells whose extracted netlist is gamlay's own.
+the inductors and stubs of ordinary use, which the tile does not hold yet, each named by its series
+inductance at 60 GHz in the coil model. STAGES are the cells that the LNA's stage schematics place, at the
+sizes that the sizing study chose. EDGES draws each record's fields at their least and greatest values
+and at values between, so that sign-off judges the whole range that a record accepts. `python3 -m
+gamlay.cells` prints every name for the Makefile, and with --extracted the cells whose extracted netlist
+is gamlay's own.
 """
 
 import argparse
@@ -30,10 +31,10 @@ PRIMITIVES = {
 }
 
 COILS = {
-    "ind_40ph": Inductor(width=4.0, spacing=2.0, inner=18.91),
-    "ind_160ph": Inductor(width=6.0, spacing=2.0, inner=67.08),
-    "ind_250ph": Inductor(width=2.5, spacing=2.0, turns=2, inner=29.97),
-    "stub_130ph": Stub(length=202.83, width=6.0),
+    "ind_40ph": Inductor(width=4.0, spacing=2.0, inner=26.91),
+    "ind_160ph": Inductor(width=6.0, spacing=2.0, inner=80.77),
+    "ind_250ph": Inductor(width=2.5, spacing=2.0, turns=2, inner=37.89),
+    "stub_130ph": Stub(length=246.12, width=6.0),
 }
 
 EDGES = {
@@ -68,6 +69,9 @@ EDGES = {
     "inductor_max": Inductor(width=12.0, spacing=6.0, turns=3, inner=200.0, ring_width=2.0),
     "inductor_turns2_min": Inductor(width=2.0, spacing=2.0, turns=2, inner=26.88),
     "inductor_turns3_min": Inductor(width=12.0, spacing=6.0, turns=3, inner=136.0),
+    # sizes of an odd number of grid steps, whose end gap can't be split evenly about the axis
+    "inductor_turns2_odd": Inductor(width=9.88, spacing=3.055, turns=2, inner=191.42, ring_width=0.35),
+    "inductor_turns3_odd": Inductor(width=2.82, spacing=4.855, turns=3, inner=196.57, ring_width=1.53),
     "stub_min": Stub(length=39.39, width=2.0, ring_width=0.33),
     "stub_max": Stub(length=700.0, width=12.0, ring_width=2.0),
     "stub_pin": Stub(length=300.0, width=6.0, ground="pin", ring_width=1.0),

@@ -10,13 +10,13 @@
 .param r0 = {d/2 + w/2 - 0.5*w}
 .param r1 = {r0 + pitch}
 .param r2 = {r0 + 2*pitch}
-.param own0 = {r0*(1.0031837761991598*ln(8*r0/(w + 3e-06)) + -0.5019180548620656)}
-.param own1 = {r1*(1.0031837761991598*ln(8*r1/(w + 3e-06)) + -0.5019180548620656)}
-.param own2 = {r2*(1.0031837761991598*ln(8*r2/(w + 3e-06)) + -0.5019180548620656)}
-.param m01 = {2*sqrt(r0*r1)*(1.0031837761991598*ln(8*sqrt(r0*r1)/pitch) + -1.9254128510764783)}
-.param m12 = {2*sqrt(r1*r2)*(1.0031837761991598*ln(8*sqrt(r1*r2)/pitch) + -1.9254128510764783)}
-.param m02 = {2*sqrt(r0*r2)*(1.0031837761991598*ln(8*sqrt(r0*r2)/(2*pitch)) + -1.9254128510764783)}
-.param lcoil = {1.2566370614359173e-06*(own0 + second*(own1 + m01) + third*(own2 + m12 + m02) + 0.42260072349698574*nr_r*w)}
+.param own0 = {r0*(1.0027340018128335*ln(8*r0/(w + 3e-06)) + -0.5007900414236979)}
+.param own1 = {r1*(1.0027340018128335*ln(8*r1/(w + 3e-06)) + -0.5007900414236979)}
+.param own2 = {r2*(1.0027340018128335*ln(8*r2/(w + 3e-06)) + -0.5007900414236979)}
+.param m01 = {2*sqrt(r0*r1)*(1.0027340018128335*ln(8*sqrt(r0*r1)/pitch) + -1.922515319474435)}
+.param m12 = {2*sqrt(r1*r2)*(1.0027340018128335*ln(8*sqrt(r1*r2)/pitch) + -1.922515319474435)}
+.param m02 = {2*sqrt(r0*r2)*(1.0027340018128335*ln(8*sqrt(r0*r2)/(2*pitch)) + -1.922515319474435)}
+.param lcoil = {1.2566370614359173e-06*(own0 + second*(own1 + m01) + third*(own2 + m12 + m02) + 0.42371118270426594*nr_r*w)}
 .param e0 = {16*0.41421356237309503*w/ln(1 + 2*w/d)}
 .param e1 = {16*0.41421356237309503*w/ln(1 + 2*w/(d + 2*pitch))}
 .param e2 = {16*0.41421356237309503*w/ln(1 + 2*w/(d + 4*pitch))}
@@ -45,34 +45,34 @@
 .param proximity = {(nr_r - 1)*w/pitch}
 .param crowding = {proximity*w/pitch}
 .param fs3 = {10000000000.0}
-.param rs3 = {(1e-06 + 0.569615551931459*wide + 0.26175790902448026*crowding)*rmetal}
+.param rs3 = {(1e-06 + 0.5657324835316204*wide + 0.25248284528189924*crowding)*rmetal}
 .param ls3 = {rs3/(2*3.141592653589793*fs3)}
 .param fs4 = {31622776601.683792}
-.param rs4 = {(1e-06 + 0.818720775195792*narrow + 1.5349838940770237*wide + 1.207873365583398*crowding)*rmetal}
+.param rs4 = {(1e-06 + 0.8382369312598601*narrow + 1.6605161277652873*wide + 1.2058399189930002*crowding)*rmetal}
 .param ls4 = {rs4/(2*3.141592653589793*fs4)}
 .param fs5 = {100000000000.0}
-.param rs5 = {(1e-06 + 1.0432086529522586*narrow + 0.6690692690097476*wide + 0.12171403996778746*curvature + 1.3804310075405892*crowding)*rmetal}
+.param rs5 = {(1e-06 + 1.2551251025301373*narrow + 0.8348232403622212*wide + 1.3181117570111918*crowding)*rmetal}
 .param ls5 = {rs5/(2*3.141592653589793*fs5)}
 .param fs6 = {316227766016.83795}
-.param rs6 = {(1e-06 + 1.1889473452949442*wide + 0.24269832644688083*curvature + 4.887949110141318*crowding)*rmetal}
+.param rs6 = {(1e-06 + 0.7959675959229461*wide + 0.06619843981015595*curvature + 4.907362054792856*crowding)*rmetal}
 .param ls6 = {rs6/(2*3.141592653589793*fs6)}
 .param fs10 = {12000.0/w}
-.param rs10 = {(1e-06 + 0.029716772265323262*wide + 0.07193733157590756*curvature + 0.1971537653706089*crowding)*rmetal}
+.param rs10 = {(1e-06 + 0.02917254104214607*wide + 0.0720681317443202*curvature + 0.19708003137246471*crowding)*rmetal}
 .param ls10 = {rs10/(2*3.141592653589793*fs10)}
 .param fs11 = {37947.33192202055/w}
-.param rs11 = {(1e-06 + 0.22793354902520416*wide + 1.8175297051924757*curvature + 0.5458162184154647*crowding)*rmetal}
+.param rs11 = {(1e-06 + 0.23082294854314722*wide + 1.8023153068456856*curvature + 0.5437221790858289*crowding)*rmetal}
 .param ls11 = {rs11/(2*3.141592653589793*fs11)}
 .param fs12 = {120000.0/w}
-.param rs12 = {(1e-06 + 0.41425610950482095*narrow + 0.17206182056669556*wide)*rmetal}
+.param rs12 = {(1e-06 + 0.3085152053081565*narrow + 0.17746391509134066*wide)*rmetal}
 .param ls12 = {rs12/(2*3.141592653589793*fs12)}
 .param fs13 = {379473.3192202055/w}
-.param rs13 = {(1e-06 + 0.29734322172601224*narrow + 0.34605459207332473*wide + 2.1082280072989987*curvature + 0.12299484178789137*crowding)*rmetal}
+.param rs13 = {(1e-06 + 0.05955234666406027*narrow + 0.2049337732826934*wide + 2.1339373881972086*curvature + 0.14278726271923134*crowding)*rmetal}
 .param ls13 = {rs13/(2*3.141592653589793*fs13)}
 .param fs14 = {1200000.0/w}
-.param rs14 = {(1e-06 + 5.778071281544969*narrow + 1.6596946725831216*wide + 2.4147896826337734*curvature + 0.02333372037473499*crowding)*rmetal}
+.param rs14 = {(1e-06 + 6.146451375111793*narrow + 1.4832939579702342*wide + 2.7259799970355822*curvature + 0.049012141887015866*crowding)*rmetal}
 .param ls14 = {rs14/(2*3.141592653589793*fs14)}
 .param fs15 = {3794733.1922020554/w}
-.param rs15 = {(1e-06 + 5.682309769090043*wide + 4.370868335427874*curvature)*rmetal}
+.param rs15 = {(1e-06 + 6.107885824411136*wide + 4.285835902759851*curvature)*rmetal}
 .param ls15 = {rs15/(2*3.141592653589793*fs15)}
 .param lmain = {lcoil - (ls3/(1 + pow(60000000000.0/fs3, 2)) + ls4/(1 + pow(60000000000.0/fs4, 2)) + ls5/(1 + pow(60000000000.0/fs5, 2)) + ls6/(1 + pow(60000000000.0/fs6, 2)) + ls10/(1 + pow(60000000000.0/fs10, 2)) + ls11/(1 + pow(60000000000.0/fs11, 2)) + ls12/(1 + pow(60000000000.0/fs12, 2)) + ls13/(1 + pow(60000000000.0/fs13, 2)) + ls14/(1 + pow(60000000000.0/fs14, 2)) + ls15/(1 + pow(60000000000.0/fs15, 2)))}
 R0 LA n0 {rdc}

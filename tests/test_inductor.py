@@ -334,3 +334,67 @@ def test_every_coil_cell_is_signed_off_on_our_own_extraction():
     given = {cell["name"]: cell["extracted"] for cell in config["cell"]}
     assert given == {name: f"build/extracted/{name}.spice" for name in EXTRACTED}
     assert config["spice"]["include"] == ["models/inductor.lib"]
+
+
+# every drawn vertex on the kit's grid
+
+def off_grid(path):
+    """{layer name: count} of shapes in the flattened cell with a vertex off the kit's 5 nm grid."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    step = round(0.005 / layout.dbu)
+    found = {}
+    for index in layout.layer_indexes():
+        count = 0
+        for shape in top.begin_shapes_rec(index).each():
+            polygon = shape.shape().polygon
+            if polygon is None:
+                continue
+            polygon = polygon.transformed(shape.trans())
+            if any(point.x % step or point.y % step for point in polygon.each_point_hull()):
+                count += 1
+        if count:
+            found[layout.get_info(index).to_s()] = count
+    return found
+
+
+ODD_SIZES = {
+    "survivor-2-turn": Inductor(width=9.88, spacing=3.055, turns=2, inner=191.42, ring_width=0.35),
+    "survivor-3-turn": Inductor(width=2.82, spacing=4.855, turns=3, inner=196.57, ring_width=1.53),
+    "odd-width-and-spacing": Inductor(width=2.005, spacing=2.005, inner=30.01, ring_width=0.335),
+    "odd-width-3-turn": Inductor(width=5.005, spacing=2.015, turns=3, inner=120.03),
+    "odd-stub": Stub(length=250.03, width=3.005, ring_width=0.335),
+}
+
+
+@pytest.mark.parametrize("name", list(ODD_SIZES))
+def test_sizes_of_an_odd_number_of_grid_steps_draw_on_the_grid(name, tmp_path):
+    assert off_grid(drawn(ODD_SIZES[name], tmp_path)) == {}
+
+
+@pytest.mark.parametrize("name", list(ODD_SIZES))
+def test_sizes_of_an_odd_number_of_grid_steps_read_back_as_drawn(name, tmp_path):
+    record = ODD_SIZES[name]
+    found = coils(drawn(record, tmp_path))
+    coil = record.coil
+    assert (found[0].width, found[0].spacing, found[0].inner, found[0].turns) == pytest.approx(
+        (coil.width, coil.spacing, coil.inner, coil.turns), abs=1e-4)
+
+
+def test_the_end_gap_is_spacing_wide_on_the_grid():
+    from gamlay.inductor.shape import gap_edges
+    for spacing, edges in ((2.0, (-1000, 1000)), (3.055, (-1525, 1530)), (4.855, (-2425, 2430))):
+        assert gap_edges(spacing) == edges
+
+
+def test_a_vertex_half_a_step_off_the_grid_is_found(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("dut")
+    top.shapes(layout.layer(126, 0)).insert(db.Box(0, 0, 2000, 2000))
+    top.shapes(layout.layer(126, 0)).insert(db.Box(0, 3000, 1528, 4000))
+    top.shapes(layout.layer(125, 0)).insert(db.Box(0, 0, 1000, 1005))
+    path = tmp_path / "dut.gds"
+    layout.write(str(path))
+    assert off_grid(path) == {"126/0": 1}

@@ -8,6 +8,7 @@ from gamlay.build import write_gds
 from gamlay.cells import COILS
 from gamlay.extract import netlist, run_deck
 from gamlay.inductor import library, model
+from gamlay.inductor.coil import Stub
 from gamlay.inductor.model import MU0, Lead, Model, ModelError, current_sheet, wheeler
 from gamlay.inductor.neumann import Segment, path_inductance
 from gamlay.inductor.readback import coils
@@ -26,6 +27,31 @@ def test_wheeler_by_hand():
     # d_avg 46 um and fill 12/92 for a 6 um wide turn inside 40 um
     assert wheeler(6.0, 2.0, 40.0, 1) == pytest.approx(2.25 * MU0 * 46e-6 / (1 + 3.55 * 12 / 92), rel=1e-12)
     assert Model(6.0, 2.0, 40.0, 1).wheeler * 1e12 == pytest.approx(88.90, abs=0.01)
+
+
+def named_inductance(name):
+    """The inductance in H that a coil cell's name gives, as in ind_160ph."""
+    match = re.fullmatch(r"[a-z]+_(\d+)ph", name)
+    if not match:
+        raise ValueError(f"the cell name {name!r} gives no inductance")
+    return float(match.group(1)) * 1e-12
+
+
+@pytest.mark.parametrize("name", list(COILS))
+def test_each_coil_cell_has_the_inductance_of_its_name(name):
+    # the record's 0.01 um diameter step moves L by well under 0.1 pH, so 0.5% is the model's own rounding
+    assert Model.of(COILS[name].coil).inductance == pytest.approx(named_inductance(name), rel=0.005)
+
+
+@pytest.mark.parametrize("name, expected", [("ind_40ph", 40e-12), ("stub_130ph", 130e-12)])
+def test_a_cell_name_gives_its_inductance(name, expected):
+    assert named_inductance(name) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("name", ["inductor_min", "ind_40nh", "ind_ph", ""])
+def test_a_cell_name_without_an_inductance_is_refused(name):
+    with pytest.raises(ValueError, match="gives no inductance"):
+        named_inductance(name)
 
 
 @pytest.mark.parametrize("geometry", GEOMETRIES, ids=lambda g: f"w{g[0]}-d{g[2]}-n{g[3]}")
@@ -53,11 +79,16 @@ def test_the_series_inductance_at_60_ghz_is_the_closed_form():
     assert series.imag / (2 * math.pi * 60e9) == pytest.approx(coil.inductance, rel=1e-9)
 
 
-@pytest.mark.miss("the model follows the solve, 107.6 pH at DC for the drawn 130 pH stub, and Neumann's sum over its "
-                  "read-back centre line with bar self terms of TopMetal2's 3 um gives 114.2 pH, 6.1 % higher")
-def test_a_drawn_stub_at_dc_against_neumann(tmp_path):
-    # like with like: the model's DC inductance, lmain and every ladder inductor, against the DC sum
-    record = COILS["stub_130ph"]
+@pytest.mark.parametrize("record", [
+    COILS["stub_130ph"],
+    pytest.param(Stub(length=202.83, width=6.0), marks=pytest.mark.miss(
+        "the model follows the solve, 107.6 pH at DC for this stub (stub_130ph as it was drawn on the older coil "
+        "model), and Neumann's sum over its read-back centre line with bar self terms of TopMetal2's 3 um gives "
+        "114.2 pH, 6.1 % higher")),
+], ids=["stub_130ph", "stub-202.83-um"])
+def test_a_drawn_stub_at_dc_against_neumann(record, tmp_path):
+    # like with like: the model's DC inductance, lmain and every ladder inductor, against the DC sum; the
+    # stub_130ph cell of 246.12 um gives 140.6 pH against 147.4 pH, 4.9 % apart
     path = tmp_path / "stub.gds"
     write_gds(record, "stub", path)
     found = coils(path)[0]

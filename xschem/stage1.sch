@@ -22,7 +22,7 @@ C {gamlay_lead.sym} 350 -300 0 0 {name=Win1 spiceprefix=X l=20e-6 w=4e-6}
 C {devices/lab_pin.sym} 290 -320 0 0 {name=l3 sig_type=std_logic lab=in1}
 C {devices/lab_pin.sym} 290 -300 0 0 {name=l4 sig_type=std_logic lab=in2}
 C {devices/lab_pin.sym} 290 -280 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {gamlay_inductor.sym} 550 -300 0 0 {name=Lin model=inductor spiceprefix=X w=4e-6 s=2e-6 d=66.5e-6 nr_r=1}
+C {gamlay_inductor.sym} 550 -300 0 0 {name=Lin model=inductor spiceprefix=X w=4e-6 s=2e-6 d=73e-6 nr_r=1}
 C {devices/lab_pin.sym} 490 -320 0 0 {name=l6 sig_type=std_logic lab=in2}
 C {devices/lab_pin.sym} 490 -300 0 0 {name=l7 sig_type=std_logic lab=in3}
 C {devices/lab_pin.sym} 490 -280 0 0 {name=l8 sig_type=std_logic lab=VSS}
@@ -41,7 +41,7 @@ C {gamlay_lead.sym} 350 -40 0 0 {name=We1 spiceprefix=X l=20e-6 w=4e-6}
 C {devices/lab_pin.sym} 290 -60 0 0 {name=l17 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 290 -40 0 0 {name=l18 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 290 -20 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {gamlay_inductor.sym} 550 -40 0 0 {name=Le model=inductor spiceprefix=X w=4e-6 s=2e-6 d=19.5e-6 nr_r=1}
+C {gamlay_inductor.sym} 550 -40 0 0 {name=Le model=inductor spiceprefix=X w=4e-6 s=2e-6 d=27.5e-6 nr_r=1}
 C {devices/lab_pin.sym} 490 -60 0 0 {name=l20 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 490 -40 0 0 {name=l21 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 490 -20 0 0 {name=l22 sig_type=std_logic lab=VSS}
@@ -196,7 +196,7 @@ C {gamlay_lead.sym} 150 740 0 0 {name=Wc1 spiceprefix=X l=20e-6 w=8e-6}
 C {devices/lab_pin.sym} 90 720 0 0 {name=l59 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 90 740 0 0 {name=l60 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 90 760 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {gamlay_inductor.sym} 350 740 0 0 {name=Lc model=inductor spiceprefix=X w=8e-6 s=2e-6 d=62e-6 nr_r=1}
+C {gamlay_inductor.sym} 350 740 0 0 {name=Lc model=inductor spiceprefix=X w=8e-6 s=2e-6 d=90e-6 nr_r=1}
 C {devices/lab_pin.sym} 290 720 0 0 {name=l62 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 290 740 0 0 {name=l63 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 290 760 0 0 {name=l64 sig_type=std_logic lab=VSS}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 490 740 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 490 760 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 750 740 0 0 {name=Rp
 w=0.5e-6
-l=20e-6
+l=10e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -243,8 +243,8 @@ C {devices/lab_pin.sym} 1350 770 0 0 {name=l75 sig_type=std_logic lab=VSS}
 T {output to 50 ohm: series cmim, and a shunt resistor that loads the low frequencies} 0 910 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 150 1000 0 0 {name=Cout
 model=cap_cmim
-w=3.4e-6
-l=3.4e-6
+w=3e-6
+l=3e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 150 970 0 0 {name=l76 sig_type=std_logic lab=c}

@@ -14,7 +14,7 @@ from functools import cached_property
 
 import klayout.db as db
 
-from gamlay.geometry import um
+from gamlay.geometry import STEP, um
 from gamlay.kit import DBU, GRID, rule
 
 TAN = math.tan(math.pi / 8)
@@ -32,6 +32,16 @@ def on_grid(value):
 def up_to_grid(value):
     step = GRID / DBU
     return int(math.ceil(value / DBU / step - 1e-9) * step)
+
+
+def gap_edges(spacing):
+    """(left, right) edges of the end gap in database units, on the grid and spacing apart.
+
+    A spacing of an odd number of grid steps can't be split evenly about the axis, so the gap's right
+    edge then lies one half step further from the axis than its left edge.
+    """
+    left = -(um(spacing) // 2 // STEP) * STEP
+    return left, left + um(spacing)
 
 
 def cut_rules():
@@ -127,8 +137,8 @@ class Coil:
 
         # the end gap on the outer turn's bottom flat
         low = -um(self.apothem(self.turns - 1)) - um(self.width)
-        half_gap = um(self.spacing / 2)
-        top2 -= db.Region(db.Box(-half_gap, low - 1, half_gap, low + um(self.width) + 1))
+        left, right = gap_edges(self.spacing)
+        top2 -= db.Region(db.Box(left, low - 1, right, low + um(self.width) + 1))
 
         for crossing in self.crossings:
             stay, dip, pads = self.crossing_shapes(crossing)
@@ -214,9 +224,9 @@ class Coil:
     def pin_boxes(self):
         """(LA, LB) TopMetal2 stubs below the outer turn's bottom flat, in database units."""
         bottom = -um(self.outer / 2)
-        half_gap, width, depth = um(self.spacing / 2), um(self.width), um(PIN_DEPTH)
-        left = db.Box(-half_gap - width, bottom - depth, -half_gap, bottom)
-        right = db.Box(half_gap, bottom - depth, half_gap + width, bottom)
+        (gap_left, gap_right), width, depth = gap_edges(self.spacing), um(self.width), um(PIN_DEPTH)
+        left = db.Box(gap_left - width, bottom - depth, gap_left, bottom)
+        right = db.Box(gap_right, bottom - depth, gap_right + width, bottom)
         return left, right
 
     # centre line, in um

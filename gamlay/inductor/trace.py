@@ -9,7 +9,7 @@ resistances, and the underpass runs from the middle of one via pad to the middle
 
 from dataclasses import dataclass
 
-from gamlay.inductor.shape import PIN_DEPTH, cuts_across, on_grid, via_pad
+from gamlay.inductor.shape import PIN_DEPTH, cuts_across, gap_edges, on_grid, via_pad
 from gamlay.inductor.stack import stack
 from gamlay.kit import DBU
 
@@ -109,7 +109,11 @@ def coil(shape):
         split[(crossing.inner + 1, crossing.side)] = "outer"
     # where each split flat's left part ends and its right part starts
     edge, pad = shape.crossing_edge() * DBU, via_pad(w)
-    ends = {"gap": (-s / 2, s / 2), "inner": (-edge, edge + pad / 2), "outer": (-edge - pad / 2, edge)}
+    ends = {
+        "gap": tuple(value * DBU for value in gap_edges(s)),
+        "inner": (-edge, edge + pad / 2),
+        "outer": (-edge - pad / 2, edge),
+    }
     for turn in range(shape.turns):
         for side, (left, right) in ((1, (1, 0)), (-1, (4, 5))):
             kind = split.get((turn, side))
@@ -117,7 +121,7 @@ def coil(shape):
             if kind is None:
                 pieces.append(piece(name, (a[left], a[right]), (b[left], b[right])))
             elif kind == "gap":
-                pieces += pins(name, w, s, a[left], b[left], a[right], b[right])
+                pieces += pins(name, w, ends["gap"], a[left], b[left], a[right], b[right])
             else:
                 left_end, right_start = ends[kind]
                 y_inner, y_outer = a[left][1], b[left][1]
@@ -132,19 +136,20 @@ def coil(shape):
     return Trace(tuple(clockwise(found) for found in pieces), resistance, tuple(idle))
 
 
-def pins(name, w, s, inner_left, outer_left, inner_right, outer_right):
+def pins(name, w, gap, inner_left, outer_left, inner_right, outer_right):
     """The outer turn's bottom flat on either side of the end gap, and the pin stubs LA and LB below it.
 
-    Each flat part meets its stub at a mitre from the stub's far edge on the flat's outer edge to its edge
-    at the gap on the flat's inner edge.
+    gap is the (left, right) edges of the end gap in um. Each flat part meets its stub at a mitre from the
+    stub's far edge on the flat's outer edge to its edge at the gap on the flat's inner edge.
     """
     y_inner, y_outer = inner_left[1], outer_left[1]
     low = y_outer - PIN_DEPTH
+    left, right = gap
     return [
-        piece(name, (inner_left, (-s / 2, y_inner)), (outer_left, (-s / 2 - w, y_outer))),
-        piece(name, ((-s / 2, y_inner), (-s / 2, low)), ((-s / 2 - w, y_outer), (-s / 2 - w, low))),
-        piece(name, (inner_right, (s / 2, y_inner)), (outer_right, (s / 2 + w, y_outer))),
-        piece(name, ((s / 2, y_inner), (s / 2, low)), ((s / 2 + w, y_outer), (s / 2 + w, low))),
+        piece(name, (inner_left, (left, y_inner)), (outer_left, (left - w, y_outer))),
+        piece(name, ((left, y_inner), (left, low)), ((left - w, y_outer), (left - w, low))),
+        piece(name, (inner_right, (right, y_inner)), (outer_right, (right + w, y_outer))),
+        piece(name, ((right, y_inner), (right, low)), ((right + w, y_outer), (right + w, low))),
     ]
 
 

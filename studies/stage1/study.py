@@ -57,8 +57,8 @@ EDGE_MIN_DB = 6.0
 # the sweeps of each choice, in um; coils are drawn on 0.5 um steps of inner diameter
 EMITTER_COILS = [16.5 + 1.0 * k for k in range(20)]
 INPUT_COILS = [40.0 + 2.0 * k for k in range(31)]
-FEED_COILS = [48.0 + 2.0 * k for k in range(10)]
-OUTPUT_CAPS = [3.2 + 0.2 * k for k in range(8)]
+FEED_COILS = [48.0 + 2.0 * k for k in range(27)]
+OUTPUT_CAPS = [2.6 + 0.2 * k for k in range(11)]
 DAMPING_WIDTHS = [2.5, 5.0, 10.0]
 SHUNT_LENGTHS = [5.0, 10.0, 20.0, 40.0]
 OUTPUT_LENGTHS = [1.0, 1.5, 2.0, 3.0]
@@ -349,8 +349,9 @@ def with_resistors(netlist, damping, shunt, output):
 
 
 def choose_resistors(runner, netlist):
-    """The resistors that keep mu at 1.1 or more from 1 to 200 GHz at every corner, with the greatest S21
-    at 60 GHz at slow_hot."""
+    """The resistors that keep mu at 1.1 or more from 1 to 200 GHz at every corner, with the least LNA NF
+    of the cascade budget at slow_hot at the band's worst point, which weighs stage 1's gain against its
+    NF."""
     grid = [(d, s, o) for d in DAMPING_WIDTHS for s in SHUNT_LENGTHS for o in OUTPUT_LENGTHS]
     variants = [(with_resistors(netlist, *values), corner) for values in grid for corner in CORNERS]
     figures = runner.many(variants)
@@ -362,7 +363,7 @@ def choose_resistors(runner, netlist):
               if all(f.mu_min[0] >= MU_MIN for f in by_corner.values())]
     if not stable:
         raise StudyError(f"no resistor set keeps mu at {MU_MIN} or more at every corner")
-    values, _ = max(stable, key=lambda item: item[1][DESIGN].s21_db[MATCH_FREQUENCY])
+    values, _ = min(stable, key=lambda item: cascade_worst(item[1][DESIGN]))
     return with_resistors(netlist, *values), results
 
 
@@ -381,6 +382,11 @@ def unity_frequency(runner, netlist, figures):
     # ngspice can't index a list of one, so the bench gets the current twice
     nfmin.simulate((folder, core, DESIGN, vdd, temp, [figures.emitter] * 2, [nfmin.NO_INDUCTOR] * 2))
     return sizing.read_run(folder, nx, temp, "schematic", DESIGN)[0].ft
+
+
+def cascade_worst(figures):
+    """The greatest LNA NF of the cascade budget at 57, 60 and 66 GHz, in dB."""
+    return max(total for _, _, _, total in budget(figures))
 
 
 def budget(figures):

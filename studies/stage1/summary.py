@@ -72,7 +72,8 @@ def resistor_rows(study):
         least = min(by_corner.values(), key=lambda f: f.mu_min[0])
         design = by_corner[s.DESIGN]
         rows.append((f"{damping:g}", f"{shunt:g}", f"{output:g}", f"{least.mu_min[0]:.3f}", least.corner,
-                     ghz(least.mu_min[1]), db(design.s21_db[60e9]), db(design.nf_max[0])))
+                     ghz(least.mu_min[1]), db(design.s21_db[60e9]), db(design.nf_max[0]),
+                     db(s.cascade_worst(design))))
     return rows
 
 
@@ -212,7 +213,8 @@ def write(report, study):
                "margin (dB)"), output_rows(study)),
         "## The stabilising resistors",
         table(("damping rppd width (um)", "shunt rppd length (um)", "output rppd length (um)", "least mu", "corner",
-               "at (GHz)", "S21 at 60 GHz, slow_hot (dB)", "NF greatest, slow_hot (dB)"), resistor_rows(study)),
+               "at (GHz)", "S21 at 60 GHz, slow_hot (dB)", "NF greatest, slow_hot (dB)",
+               "LNA NF of the budget, greatest, slow_hot (dB)"), resistor_rows(study)),
         "## Le and Lin moved by 10%",
         table(("coil", "factor", "corner", "NF greatest (dB)", "NF - NFmin (dB)", "S11 greatest (dB)",
                "S21 at 60 GHz (dB)"), sensitivity_rows(study)),

@@ -31,10 +31,10 @@ sign-off check and then `signoff/pending`.
 | rppd_string | `ResistorString(kind="rppd", width=0.5, length=5.0, count=4, dummies=True)` | four rppd segments of 0.5 by 5 um in series, with a dummy at each end |
 | rsil_string | `ResistorString(kind="rsil", width=2.0, length=4.0, count=2, connection="parallel")` | two rsil segments of 2 by 4 um in parallel |
 | cmim_array | `MimArray(width=10.0, length=10.0, rows=2, columns=2)` | four cap_cmim units of 10 by 10 um in parallel |
-| ind_40ph | `Inductor(width=4.0, spacing=2.0, inner=18.91)` | a one-turn TopMetal2 coil of 40 pH |
-| ind_160ph | `Inductor(width=6.0, spacing=2.0, inner=67.08)` | a one-turn TopMetal2 coil of 160 pH |
-| ind_250ph | `Inductor(width=2.5, spacing=2.0, turns=2, inner=29.97)` | a two-turn coil of 250 pH with a TopMetal1 underpass |
-| stub_130ph | `Stub(length=202.83, width=6.0)` | a shorted stub of 130 pH, its far end on the guard ring |
+| ind_40ph | `Inductor(width=4.0, spacing=2.0, inner=26.91)` | a one-turn TopMetal2 coil of 40 pH at 60 GHz |
+| ind_160ph | `Inductor(width=6.0, spacing=2.0, inner=80.77)` | a one-turn TopMetal2 coil of 160 pH at 60 GHz |
+| ind_250ph | `Inductor(width=2.5, spacing=2.0, turns=2, inner=37.89)` | a two-turn coil of 250 pH at 60 GHz with a TopMetal1 underpass |
+| stub_130ph | `Stub(length=246.12, width=6.0)` | a shorted stub of 130 pH at 60 GHz, its far end on the guard ring |
 | stage1_core | `CascodeCore(nx=6)` | the LNA's stage-1 core, a CE and a CB npn13G2 of six emitters |
 
 Two cells are abutted by placing their outlines (the ring's outer edge, drawn on prBoundary) edge to
