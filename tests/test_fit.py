@@ -169,9 +169,9 @@ def test_cell_rows_are_the_signed_off_coils():
 
 # L at 60 GHz
 
-# The worst row is inductor_turns3_min at -1.844%. At the least inner diameters we measure inductor_min
-# at -1.842% (stub_min has the same coil and shares its row), kit_default at -0.33% and
-# inductor_turns2_min at +1.54%.
+# The worst row is inductor_min at -1.809% (stub_min has the same coil and shares its row), with
+# inductor_turns3_min at -1.809%. At the least inner diameters we also measure kit_default at -0.31% and
+# inductor_turns2_min at +1.57%.
 @pytest.mark.parametrize("name", names("cell", "held", "kit"))
 def test_inductance_at_60_ghz(name):
     row = solved(name)

@@ -34,7 +34,21 @@ The deck measures a coil this way, and `gamlay.inductor.readback` reads a GDS th
 The drawing keeps every part of the core inside the outer turn's width, so d is the drawn inner
 diameter. The corners of the 45 degree sides can't lie on the 5 nm grid, so each octagon's diagonal is
 rounded outwards from the one inside it just enough that no band is narrower than w and no gap narrower
-than s. The deck then reads exactly w, s, d and nr_r on every signed-off cell.
+than s. A spacing of an odd number of grid steps can't be split evenly about the axis, so the end gap's
+right edge then lies half a step further from the axis than its left edge, and the gap is still s wide.
+Before that, such a spacing put the pin stubs and the gap's edges off the grid (`topmetal2_drw_Offgrid`
+and `topmetal2_pin_Offgrid`); the edge cells inductor_turns2_odd (w 9.88, s 3.055, two turns) and
+inductor_turns3_odd (w 2.82, s 4.855, three turns), the two coils that showed it, are now signed off, and
+`tests/test_inductor.py` holds every vertex of five such sizes to the grid. The deck then reads exactly
+w, s, d and nr_r on every signed-off cell.
+
+A scratch run on 2057311 judged 41 more records of odd grid steps with `signoff run --only drc`. They were
+36 coils (w of 2.005, 3.335, 7.775 and 11.995 um, s of 2.005, 3.055, 4.855 and 5.995 um, one to three
+turns, each at its least inner diameter, 13.37 um above it and up to 97.13 um above it, with ring widths
+from 0.335 to 1.995 um) and five stubs (w 2.005 to 11.995 um, 80.03 to 699.99 um long, both ground
+returns). Every cell passed. The same cells drawn by d5201a7 failed in all 36 coils, on
+topmetal2_drw_Offgrid and topmetal2_pin_Offgrid, while the stubs, whose gap is always 2 um, passed. The
+sweep was judged by DRC only, and LVS and pex judge the edge cells.
 
 The keep-out is 0.3 of the outer diameter, at least 10 um, on the left, top and right sides. There a
 p-tap guard ring gives the substrate its port SUB and the cell its outline. The ring is open in the
@@ -101,24 +115,24 @@ frequency. Nothing of the solve runs in `make prims` or `make lna`.
 | a 32-sided loop of 0.5 um square wire, radius 50 um, at DC, against mu0 R (ln(8R/a) - 7/4) | -0.29 % | 3 % | same |
 | a 3 by 3 um bar, 1 mm long, R at 200 GHz against rho l / (perimeter x skin depth) x 1.26 | +1.5 % | 10 % | same |
 | the same bar's L below its DC value, against mu0 l / (8 pi) | 42.1 against 50.0 pH | 10 % | same, a listed miss |
-| two small cells (ind_40ph, ind_250ph) solved again on a coarse mesh, against the table | L within 0.8 % from 1 to 200 GHz, R within 2.5 % to 50 GHz | 1 %, 3 % | same |
-| ind_160ph on a mesh with twice the filaments across, through and along | L -0.12 %, R -0.25 % | 1 %, 3 % | `make bench-coils` |
+| two small cells (ind_40ph, ind_250ph) solved again on a coarse mesh, against the table | L within 0.63 % from 1 to 200 GHz, R within 2.5 % to 50 GHz | 1 %, 3 % | same |
+| ind_160ph on a mesh with twice the filaments across, through and along | L -0.10 %, R -0.29 % | 1 %, 3 % | `make bench-coils` |
 
 The bar at 200 GHz keeps part of its internal inductance, R/omega = 13.5 pH, because its skin depth of
 0.20 um is still 7% of its side, and its surface current, crowded into the corners, has a larger mean
 distance than the uniform section. Both listed misses in `tests/test_solve.py` say so with their figures.
 Off CI, `make bench-coils` solves ind_160ph on the standard and on the refined mesh and inductor_max on
 the standard one, each on one core in a process of its own, and writes `doc/inductors/benchmark.md`. In
-its run on aa9acc6 the refined ind_160ph (7040 filaments against 880) moved L at 60 GHz by -0.12% and R
-by -0.25%, inside the bounds of 1% and 3%, and took 104 s and 2.4 GB. inductor_max, 9128 filaments on the
-standard mesh, took 192 s and 4.0 GB of peak memory.
+its run on 2057311 the refined ind_160ph (7040 filaments against 880) moved L at 60 GHz by -0.10% and R
+by -0.29%, inside the bounds of 1% and 3%, and took 100 s and 2.4 GB. inductor_max, 9128 filaments on the
+standard mesh, took 188 s and 4.0 GB of peak memory.
 
-`make study-coils` solves 77 coils and 10 straight leads and writes `models/coil_solve.csv`: L and R from
-DC to 200 GHz at 20 frequencies. The coils are the 11 distinct geometries of the signed-off cells, a fit
+`make study-coils` solves 79 coils and 10 straight leads and writes `models/coil_solve.csv`: L and R from
+DC to 200 GHz at 20 frequencies. The coils are the 13 distinct geometries of the signed-off cells, a fit
 grid of 50 over the records' range (one to three turns, w from 2 to 12 um, s of 2, 5 and 6 um, d from
 the least to 200 um), the 12 geometries that the fit does not use (named in `tests/test_fit.py`), stage
-1's three coils and the kit PCell's default. The table in the repository was written on aa9acc6 in 3
-minutes 48 seconds with six workers.
+1's three coils and the kit PCell's default. The table in the repository was written on 2057311 in 3
+minutes 40 seconds with six workers.
 
 ## The model
 
@@ -165,45 +179,47 @@ winding's centre line. The spreading resistance to the guard ring, on a circle o
 with the records' 0.5 um width, is that of two coaxial rings on a half-space, from their potential
 coefficients. The conductivity of that path weighs the EPI over a depth of one radius, and the silicon's
 capacitance is eps_Si over the same geometry, so the product of the two is eps_Si over that conductivity.
-On ind_160ph the oxide capacitance is 23.6 fF, the silicon's 12.8 fF and the spreading resistance 3.6
-kohm, so omega R C is 17 at 60 GHz and the network shows 8.3 fF, close to the two capacitances in series.
+On ind_160ph the oxide capacitance is 28.0 fF, the silicon's 14.6 fF and the spreading resistance 3.2
+kohm, so omega R C is 18 at 60 GHz and the network shows 9.6 fF, close to the two capacitances in series.
 
-The model follows the solve over the whole table from 1 to 200 GHz (`gamlay.inductor.report` on aa9acc6):
+The model follows the solve over the whole table from 1 to 200 GHz (`gamlay.inductor.report` on 2057311):
 
 | rows | geometries | worst L | where | worst R | where |
 |---|---|---|---|---|---|
-| cell | 11 | -2.14 % | inductor_min at 200 GHz | +5.80 % | inductor_max at 200 GHz |
-| held | 12 | +1.90 % | w4_s2_d70_n3 at 1 GHz | +5.19 % | w11_s5_d190_n3 at 200 GHz |
-| fit | 50 | +1.96 % | w3_s2_d31.3_n3 at 200 GHz | +8.69 % | w12_s2_d38.77_n1 at 7 GHz |
-| stage | 3 | +1.00 % | stage1_lin at 1 GHz | +2.46 % | stage1_lin at 7 GHz |
-| kit | 1 | -0.33 % | kit_default at 57 GHz | +1.39 % | kit_default at 20 GHz |
+| cell | 13 | -2.08 % | inductor_min at 200 GHz | +5.61 % | inductor_max at 200 GHz |
+| held | 12 | +1.88 % | w4_s2_d70_n3 at 1 GHz | +4.96 % | w11_s5_d190_n3 at 200 GHz |
+| fit | 50 | +2.02 % | w3_s2_d31.3_n3 at 200 GHz | +8.64 % | w12_s2_d38.77_n1 at 7 GHz |
+| stage | 3 | +1.05 % | stage1_le at 1 GHz | +2.57 % | stage1_le at 5 GHz |
+| kit | 1 | -0.32 % | kit_default at 50 GHz | +1.35 % | kit_default at 20 GHz |
 | lead | 10 | -2.00 % | lead_l20_w8 at 200 GHz | +7.25 % | lead_l20_w8 at 200 GHz |
 
 ## Figures of the signed-off cells
 
-Printed by `python3 -m gamlay.inductor.report` on aa9acc6. L and R are the series branch at 60 GHz, Q is
+Printed by `python3 -m gamlay.inductor.report` on 2057311. L and R are the series branch at 60 GHz, Q is
 the model's series branch, C at 60 GHz is what the shunt network of both ends shows, and the
 self-resonance is where the reactance at LA, with LB grounded, falls through zero.
 
 | cell | w | s | d | turns | Wheeler (pH) | solve (pH) | model (pH) | model/solve | R solve (ohm) | R model (ohm) | Q | C oxide (fF) | C at 60 GHz (fF) | self-resonance (GHz) | keep-out (um) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ind_40ph | 4 | 2 | 18.91 | 1 | 40.0 | 24.4 | 24.5 | 1.005 | 0.703 | 0.710 | 13.0 | 6.70 | 3.05 | 846 | 10.00 |
-| ind_160ph | 6 | 2 | 67.08 | 1 | 160.0 | 125.2 | 125.6 | 1.003 | 1.626 | 1.647 | 28.7 | 23.57 | 8.30 | 222 | 23.73 |
-| ind_250ph | 2.5 | 2 | 29.97 | 2 | 250.0 | 182.9 | 185.7 | 1.015 | 6.157 | 5.978 | 11.7 | 21.00 | 5.79 | 220 | 13.20 |
-| stub_130ph | 6 | 2 | 55.81 | 1 | 130.0 | 98.3 | 98.5 | 1.003 | 1.389 | 1.409 | 26.4 | 19.90 | 7.22 | 269 | 20.34 |
-| inductor_min | 2 | 2 | 10.49 | 1 | 22.5 | 12.0 | 11.8 | 0.982 | 0.552 | 0.570 | 7.8 | 3.28 | 1.68 | 1678 | 10.00 |
-| inductor_mid | 5 | 3 | 54.00 | 2 | 448.7 | 351.1 | 352.0 | 1.003 | 5.243 | 5.071 | 26.2 | 42.26 | 9.83 | 122 | 24.00 |
-| inductor_max | 12 | 6 | 200.00 | 3 | 3740.6 | 3289.0 | 3251.0 | 0.988 | 15.270 | 16.075 | 76.2 | 299.78 | 34.71 | 21 | 88.80 |
-| inductor_turns2_min | 2 | 2 | 26.88 | 2 | 225.7 | 163.3 | 165.8 | 1.015 | 6.101 | 5.883 | 10.6 | 18.25 | 5.21 | 246 | 11.67 |
-| inductor_turns3_min | 12 | 6 | 136.00 | 3 | 2431.0 | 2101.6 | 2062.9 | 0.982 | 12.132 | 12.228 | 63.6 | 223.16 | 27.67 | 30 | 69.60 |
-| stub_min | 2 | 2 | 10.49 | 1 | 22.5 | 12.0 | 11.8 | 0.982 | 0.552 | 0.570 | 7.8 | 3.28 | 1.68 | 1678 | 10.00 |
-| stub_max | 12 | 2 | 199.85 | 1 | 498.7 | 445.7 | 444.2 | 0.997 | 2.919 | 2.927 | 57.2 | 84.30 | 22.25 | 72 | 67.16 |
+| ind_40ph | 4 | 2 | 26.91 | 1 | 59.9 | 39.8 | 40.0 | 1.005 | 0.916 | 0.928 | 16.3 | 9.11 | 3.89 | 582 | 10.47 |
+| ind_160ph | 6 | 2 | 80.77 | 1 | 197.0 | 159.5 | 160.0 | 1.003 | 1.916 | 1.935 | 31.2 | 28.02 | 9.59 | 183 | 27.84 |
+| ind_250ph | 2.5 | 2 | 37.89 | 2 | 326.8 | 246.6 | 250.0 | 1.014 | 6.775 | 6.702 | 14.1 | 25.47 | 6.72 | 175 | 15.57 |
+| stub_130ph | 6 | 2 | 68.88 | 1 | 164.8 | 129.6 | 130.0 | 1.003 | 1.664 | 1.685 | 29.1 | 24.15 | 8.48 | 216 | 24.27 |
+| inductor_min | 2 | 2 | 10.49 | 1 | 22.5 | 12.0 | 11.8 | 0.982 | 0.552 | 0.568 | 7.8 | 3.28 | 1.68 | 1678 | 10.00 |
+| inductor_mid | 5 | 3 | 54.00 | 2 | 448.7 | 351.1 | 352.1 | 1.003 | 5.243 | 5.061 | 26.2 | 42.26 | 9.83 | 122 | 24.00 |
+| inductor_max | 12 | 6 | 200.00 | 3 | 3740.6 | 3289.0 | 3251.8 | 0.989 | 15.270 | 16.043 | 76.4 | 299.78 | 34.71 | 21 | 88.80 |
+| inductor_turns2_min | 2 | 2 | 26.88 | 2 | 225.7 | 163.3 | 165.9 | 1.016 | 6.101 | 5.872 | 10.6 | 18.25 | 5.21 | 246 | 11.67 |
+| inductor_turns3_min | 12 | 6 | 136.00 | 3 | 2431.0 | 2101.6 | 2063.6 | 0.982 | 12.132 | 12.206 | 63.7 | 223.16 | 27.67 | 30 | 69.60 |
+| inductor_turns2_odd | 9.88 | 3.055 | 191.42 | 2 | 1758.2 | 1528.6 | 1523.5 | 0.997 | 9.062 | 9.375 | 61.3 | 160.67 | 26.73 | 35 | 71.11 |
+| inductor_turns3_odd | 2.82 | 4.855 | 196.57 | 3 | 4202.2 | 3849.3 | 3845.0 | 0.999 | 31.269 | 32.066 | 45.2 | 184.92 | 26.88 | 22 | 69.88 |
+| stub_min | 2 | 2 | 10.49 | 1 | 22.5 | 12.0 | 11.8 | 0.982 | 0.552 | 0.568 | 7.8 | 3.28 | 1.68 | 1678 | 10.00 |
+| stub_max | 12 | 2 | 199.85 | 1 | 498.7 | 445.7 | 444.1 | 0.996 | 2.919 | 2.922 | 57.3 | 84.30 | 22.25 | 72 | 67.16 |
 | stub_pin | 6 | 2 | 85.14 | 1 | 208.9 | 170.7 | 171.3 | 1.003 | 2.009 | 2.027 | 31.9 | 29.44 | 9.99 | 173 | 29.14 |
 
 The solve gives every coil less L than Wheeler's expression and about half the loss that a current in one
 skin depth under the track would. The shunt network keeps an eighth to a half of the oxide capacitance,
 so the self-resonances lie far above the band, except on the largest cells (inductor_max,
-inductor_turns3_min and stub_max).
+inductor_turns3_min, the two odd-spaced cells and stub_max).
 
 ## Sign-off
 
@@ -216,23 +232,24 @@ substrate terminal. The network is then counted once, and its capacitors are the
 signoff holds to at least half of what Magic finds. A planted fault (`coil_width_narrowed`, the flat
 sides drawn 2% narrow) must fail lvs.
 
-In `signoff run signoff/prims.toml` of the CI run on c11c0b1 every coil and stub cell passed drc, lvs,
-pex and lef on that extraction, and `coil_width_narrowed` failed lvs of ind_160ph on w (5.88 against
-6 um).
+In `signoff run signoff/prims.toml` of the CI run on 2057311 every coil and stub cell passed drc, lvs,
+pex and lef on that extraction, the two odd-spaced cells among them, and `coil_width_narrowed` failed
+lvs of ind_160ph on w (5.88 against 6 um).
 
 ## Checks on the model
 
 | check | result | test |
 |---|---|---|
 | the committed coefficients against a fit of the committed table | equal within 1e-6 | `tests/test_fit.py` |
-| the closed form's L at 60 GHz against the solve, every cell and held-out geometry | within 1.85 %, limit 3 % | same |
-| the model's series R and L from 1 to 200 GHz against the solve, every cell, held-out and stage geometry | R within 5.8 %, L within 2.2 %, limits 10 % and 3 % | same |
+| the closed form's L at 60 GHz against the solve, every cell and held-out geometry | within 1.81 %, limit 3 % | same |
+| the model's series R and L from 1 to 200 GHz against the solve, every cell, held-out and stage geometry | R within 5.6 %, L within 2.1 %, limits 10 % and 3 % | same |
 | each lead of the table, and a 50 um lead of 6 um at 60 GHz | R within 7.3 %, L within 2.0 %; 27.85 against 27.86 pH | same |
 | the fit does not use the held-out geometries | their removal changes no coefficient | same |
 | a garbled table or coefficient file | refused | same |
+| the model's L at 60 GHz of each cell of ordinary use (ind_40ph, ind_160ph, ind_250ph, stub_130ph) against the inductance of its name | within 0.04 pH, limit 0.5 % | `tests/test_inductor_model.py` |
 | Wheeler against the current-sheet expression (Mohan et al.) at four geometries | within 10 % | `tests/test_inductor_model.py` |
 | the model's L of the kit PCell's default (w 2 um, s 2.1 um, d 15.48 um, one turn) against the PCell's 33.3 pH | 20.7 pH, a listed miss: that figure is a fixed default and includes the PCell's feed lines | same |
-| the drawn 130 pH stub's DC L against Neumann's sum over its read-back centre line | 107.6 against 114.2 pH, a listed miss | same |
+| the drawn 130 pH stub's DC L against Neumann's sum over its read-back centre line, limit 5 % | stub_130ph (246.12 um): 140.6 against 147.4 pH, 4.9 %; the stub of 202.83 um that stub_130ph was on the older model: 107.6 against 114.2 pH, 6.1 %, a listed miss | same |
 | the network's C at 60 GHz against C_ox C_si / (C_ox + C_si), and omega R C above 4 | within 5 % | same |
 | the substrate's R and C by hand, with the elliptic integral from scipy | within 1 % | same |
 | ngspice on the netlist that the deck and `gamlay.extract` write, through LA with the network, against the Python model at 1, 60 and 200 GHz | within 0.1 % | same |
@@ -244,7 +261,7 @@ pex and lef on that extraction, and `coil_width_narrowed` failed lvs of ind_160p
 Neumann's sum over the centre line takes each side as a bar with the bar formula's self term and the
 sides' mutual terms between their centre lines, which meet at the corners. On a coil whose sides are
 little longer than w + t that overstates L, and the solve, whose filaments resolve the corners, gives
-6% less. The test stays a listed miss with its figures.
+5 to 6% less. The stub of the older drawing stays in the test as a listed miss with its figures.
 
 ## Keep-out
 
@@ -252,54 +269,60 @@ The coupling of two coils is the partial-element mutual inductance of their trac
 filaments across and two through each piece, divided by the geometric mean of their model inductances at
 60 GHz. Those are below the DC values, so the factor errs high. Keep-out 0.3 of the outer diameter, at
 least 10 um. With it every pair of signed-off coil cells abutted side by side or stacked, in both orders,
-couples by at most 1.73% (ind_40ph under ind_250ph), under the 2% that the plan asks for. A coil cell may
+couples by at most 1.88% (ind_40ph under ind_250ph), under the 2% that the plan asks for. A coil cell may
 therefore sit against another on any side but its top, and the floorplan counts its outline as its area.
-These figures are from `python3 -m gamlay.inductor.report` on aa9acc6, and `tests/test_inductor.py` holds
+These figures are from `python3 -m gamlay.inductor.report` on 2057311, and `tests/test_inductor.py` holds
 every pair under 2%.
 
 | cell | greatest coupling | with | placed |
 |---|---|---|---|
-| ind_40ph | 1.73 % | ind_250ph | above |
-| ind_160ph | 1.51 % | inductor_mid | above |
-| ind_250ph | 1.43 % | inductor_mid | above |
-| stub_130ph | 1.62 % | inductor_mid | above |
+| ind_40ph | 1.88 % | ind_250ph | above |
+| ind_160ph | 1.41 % | stub_pin | above |
+| ind_250ph | 1.48 % | inductor_mid | above |
+| stub_130ph | 1.50 % | stub_pin | above |
 | inductor_min | 1.39 % | inductor_turns2_min | above |
 | inductor_mid | 1.38 % | inductor_mid | above |
 | inductor_max | 1.57 % | inductor_max | above |
-| inductor_turns2_min | 1.42 % | ind_250ph | above |
-| inductor_turns3_min | 1.68 % | inductor_max | above |
+| inductor_turns2_min | 1.57 % | ind_250ph | above |
+| inductor_turns3_min | 1.69 % | inductor_turns3_odd | above |
+| inductor_turns2_odd | 1.72 % | inductor_turns3_odd | above |
+| inductor_turns3_odd | 1.66 % | inductor_turns3_odd | above |
 | stub_min | 1.39 % | inductor_turns2_min | above |
-| stub_max | 1.72 % | inductor_max | above |
-| stub_pin | 1.35 % | stub_pin | above |
+| stub_max | 1.77 % | inductor_turns3_odd | above |
+| stub_pin | 1.38 % | inductor_turns3_odd | above |
 
 A closed ring would cost, at 60 GHz:
 
 | cell | L if the ring were closed | R if the ring were closed |
 |---|---|---|
-| ind_40ph | -0.9 % | +7.7 % |
-| ind_160ph | -2.4 % | +36.3 % |
-| ind_250ph | -1.9 % | +13.0 % |
-| stub_130ph | -2.3 % | +32.2 % |
+| ind_40ph | -1.5 % | +14.6 % |
+| ind_160ph | -2.5 % | +40.2 % |
+| ind_250ph | -2.1 % | +16.8 % |
+| stub_130ph | -2.4 % | +36.9 % |
 | inductor_min | -0.2 % | +1.3 % |
-| inductor_mid | -3.2 % | +23.4 % |
-| inductor_max | -3.9 % | +36.4 % |
+| inductor_mid | -3.2 % | +23.5 % |
+| inductor_max | -3.9 % | +36.5 % |
 | inductor_turns2_min | -1.7 % | +11.0 % |
-| inductor_turns3_min | -2.8 % | +78.6 % |
+| inductor_turns3_min | -2.8 % | +78.7 % |
+| inductor_turns2_odd | -2.6 % | +95.6 % |
+| inductor_turns3_odd | -3.9 % | +28.4 % |
 | stub_min | -0.2 % | +1.3 % |
 | stub_max | -3.9 % | +28.9 % |
 | stub_pin | -3.2 % | +27.9 % |
 
 ## Stage 1's coils
 
-Stage 1's coils as `xschem/stage1.sch` draws them, each with its two 20 um leads, at 60 GHz
-(`gamlay.inductor.report` on aa9acc6). The old model gave Lin 165.9 pH and 5.12 ohm, and with its leads a
-Q of 11.6, Le 41.4 pH and 1.68 ohm (Q 8.8), and the feed 140.8 pH and 2.54 ohm (Q 19.7).
+Stage 1's coils as `xschem/stage1.sch` draws them since the stage was sized again on the solved model,
+each with its two 20 um leads, at 60 GHz (`gamlay.inductor.report` on 2057311). The older model gave the
+coils that the stage had before (inner diameters 66.5, 19.5 and 62 um) Lin 165.9 pH and 5.12 ohm, and
+with its leads a Q of 11.6, Le 41.4 pH and 1.68 ohm (Q 8.8), and the feed 140.8 pH and 2.54 ohm (Q 19.7).
+`doc/stage1.md` gives the stage's figures before and after.
 
 | coil | w, s, d (um) | Wheeler (pH) | solve (pH) | model (pH) | R solve (ohm) | R model (ohm) | leads | L with leads (pH) | R with leads (ohm) | Q with leads |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Lin | 4, 2, 66.5 | 165.9 | 132.9 | 133.6 | 1.979 | 2.008 | 2 x 20 by 4 um | 150.9 | 2.329 | 24.4 |
-| Le | 4, 2, 19.5 | 41.4 | 25.5 | 25.6 | 0.720 | 0.726 | 2 x 20 by 4 um | 42.9 | 1.047 | 15.4 |
-| feed | 8, 2, 62 | 140.8 | 106.6 | 106.5 | 1.319 | 1.340 | 2 x 20 by 8 um | 120.5 | 1.543 | 29.4 |
+| Lin | 4, 2, 73 | 183.8 | 150.0 | 150.8 | 2.157 | 2.182 | 2 x 20 by 4 um | 168.0 | 2.503 | 25.3 |
+| Le | 4, 2, 27.5 | 61.4 | 41.0 | 41.2 | 0.931 | 0.944 | 2 x 20 by 4 um | 58.5 | 1.265 | 17.4 |
+| feed | 8, 2, 90 | 214.8 | 173.8 | 173.7 | 1.807 | 1.828 | 2 x 20 by 8 um | 187.8 | 2.031 | 34.9 |
 
 ## What is not modelled
 
