@@ -215,14 +215,17 @@ def test_a_multi_turn_coil_has_no_one_centre_line(tmp_path):
         found.centre_line()
 
 
-def test_the_read_back_centre_line_is_the_drawn_one(tmp_path):
-    record = COILS["stub_130ph"]
+@pytest.mark.parametrize("record", [COILS["stub_130ph"], Inductor(width=2.005, spacing=2.005, inner=30.01)],
+                         ids=["stub_130ph", "odd-spacing"])
+def test_the_read_back_centre_line_is_the_drawn_one(record, tmp_path):
     found = coils(drawn(record, tmp_path))[0].centre_line()
     expected = record.coil.centre_line()
     # the read-back line runs the other way round, and its corners sit on the grid
     assert len(found) == len(expected)
     for point, other in zip(found, reversed(expected)):
         assert math.dist(point, other) < 0.006
+    # its ends are the end gap's edges as drawn
+    assert [*found[-1], *found[0]] == pytest.approx([*expected[0], *expected[-1]], abs=1e-9)
 
 
 # the cell around the coil

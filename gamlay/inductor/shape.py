@@ -257,7 +257,8 @@ class Coil:
         is taken as lying in one plane.
         """
         radius = self.apothem(self.turns - 1) + self.width / 2
-        points = [(-self.spacing / 2, -radius)]
+        left, right = (edge * DBU for edge in gap_edges(self.spacing))
+        points = [(left, -radius)]
         order = self.half_turns()
         for index, (turn, half, flat) in enumerate(order):
             here = self.apothem(turn) + self.width / 2
@@ -267,7 +268,7 @@ class Coil:
                 if following != turn:
                     there = self.apothem(following) + self.width / 2
                     points += crossing_line(here, there, half, flat, self.pitch, self.width)
-        points.append((self.spacing / 2, -radius))
+        points.append((right, -radius))
         return points
 
 
