@@ -17,8 +17,8 @@ XSCHEM := mkdir -p $(HOME)/.xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/x
 	xschem -n -s -q -x --rcfile $(XSCHEMRC)
 XSCHEM_TCL := set undo_type memory
 
-.PHONY: all prims stages benches models update-benches update-models update-digests signoff test clean study-nfmin study-stage1 \
-	study-coils bench-coils update-fit
+.PHONY: all prims stages lna benches models update-benches update-models update-digests signoff test clean study-nfmin study-stage1 \
+	study-coils bench-coils update-fit study-lna
 .DELETE_ON_ERROR:
 
 all: prims stages benches
@@ -74,8 +74,8 @@ update-models: models
 update-fit: $(VENV)/installed
 	$(PYTHON) -m gamlay.inductor.fit models/coil_fit.toml
 
-# the LNA's stages, netlisted from their hand-drawn schematics as subcircuits
-STAGES := stage1
+# the LNA and its stages, netlisted from their hand-drawn schematics as subcircuits
+STAGES := stage1 stage2 stage3 lna
 
 build/stages/%.spice: xschem/%.sch xschem/%.sym build/drawn
 	@mkdir -p $(@D)
@@ -83,6 +83,10 @@ build/stages/%.spice: xschem/%.sch xschem/%.sym build/drawn
 	sed -i 's|$(CURDIR)/||g' $@
 
 stages: $(STAGES:%=build/stages/%.spice) models
+
+build/stages/lna.spice: $(filter-out xschem/lna.sch,$(wildcard xschem/stage*.sch xschem/stage*.sym))
+
+lna: build/stages/lna.spice models
 
 # testbenches netlisted to build/benches; update-benches copies them to the committed benches/
 build/benches/%.spice: xschem/%_tb.sch build/drawn
@@ -112,6 +116,10 @@ study-nfmin: $(VENV)/study
 # the stage-1 study, outside CI: its tables and plots go to doc/stage1
 study-stage1: $(VENV)/study stages
 	$(PYTHON) -m studies.stage1.study build/study/stage1 doc/stage1 --jobs $(STUDY_JOBS)
+
+# the LNA study, outside CI: its tables and plots go to doc/lna
+study-lna: $(VENV)/study lna
+	$(PYTHON) -m studies.lna.study build/study/lna doc/lna --jobs $(STUDY_JOBS)
 
 # the coil solve, outside CI: the table that the coil model is fitted to; one BLAS thread a worker
 SOLVE_ENV := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1

@@ -79,6 +79,8 @@ EDGES = {
 
 STAGES = {
     "stage1_core": CascodeCore(nx=6),
+    "stage2_core": CascodeCore(nx=4),
+    "stage3_core": CascodeCore(nx=6),
 }
 
 TILE = "prims_abut"

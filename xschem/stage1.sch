@@ -145,12 +145,16 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 150 450 0 0 {name=l46 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 150 450 0 0 {name=l46 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 150 510 0 0 {name=l47 sig_type=std_logic lab=xb}
 C {cmim_array.sym} 350 480 0 0 {name=xbypass}
 C {devices/lab_pin.sym} 290 460 0 0 {name=l48 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 290 480 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 290 480 0 0 {name=l49 sig_type=std_logic lab=xbl}
 C {devices/lab_pin.sym} 290 500 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {gamlay_lead.sym} 350 590 0 0 {name=Wb spiceprefix=X l=10e-6 w=10e-6}
+C {devices/lab_pin.sym} 290 570 0 0 {name=l80 sig_type=std_logic lab=xbl}
+C {devices/lab_pin.sym} 290 590 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 290 610 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 550 480 0 0 {name=Rd1
 w=10e-6
 l=0.5e-6
@@ -191,44 +195,76 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 1150 450 0 0 {name=l57 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1150 510 0 0 {name=l58 sig_type=std_logic lab=bcb}
-T {collector feed, its shunt resistor, and the supply's decoupling} 0 650 0 0 0.3 0.3 {}
+T {collector feed and its shunt resistor; the supply: a lead from the rail to the stage's own node, its RF bypass and its damped decoupling} 0 650 0 0 0.3 0.3 {}
 C {gamlay_lead.sym} 150 740 0 0 {name=Wc1 spiceprefix=X l=20e-6 w=8e-6}
 C {devices/lab_pin.sym} 90 720 0 0 {name=l59 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 90 740 0 0 {name=l60 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 90 760 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {gamlay_inductor.sym} 350 740 0 0 {name=Lc model=inductor spiceprefix=X w=8e-6 s=2e-6 d=90e-6 nr_r=1}
+C {gamlay_inductor.sym} 350 740 0 0 {name=Lc model=inductor spiceprefix=X w=8e-6 s=2e-6 d=87e-6 nr_r=1}
 C {devices/lab_pin.sym} 290 720 0 0 {name=l62 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 290 740 0 0 {name=l63 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 290 760 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {gamlay_lead.sym} 550 740 0 0 {name=Wc2 spiceprefix=X l=20e-6 w=8e-6}
 C {devices/lab_pin.sym} 490 720 0 0 {name=l65 sig_type=std_logic lab=c2}
-C {devices/lab_pin.sym} 490 740 0 0 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 490 740 0 0 {name=l66 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 490 760 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 750 740 0 0 {name=Rp
 w=0.5e-6
-l=10e-6
+l=9.5e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {devices/lab_pin.sym} 750 710 0 0 {name=l68 sig_type=std_logic lab=c}
-C {devices/lab_pin.sym} 750 770 0 0 {name=l69 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 950 740 0 0 {name=Crf
+C {devices/lab_pin.sym} 750 770 0 0 {name=l69 sig_type=std_logic lab=vs}
+C {gamlay_lead.sym} 150 840 0 0 {name=Wv spiceprefix=X l=30e-6 w=6e-6}
+C {devices/lab_pin.sym} 90 820 0 0 {name=l83 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 90 840 0 0 {name=l84 sig_type=std_logic lab=vs}
+C {devices/lab_pin.sym} 90 860 0 0 {name=l85 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 350 840 0 0 {name=Crf1
 model=cap_cmim
-w=25e-6
-l=25e-6
+w=30e-6
+l=30e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 950 710 0 0 {name=l70 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 950 770 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 350 810 0 0 {name=l70 sig_type=std_logic lab=vs}
+C {devices/lab_pin.sym} 350 870 0 0 {name=l71 sig_type=std_logic lab=vr}
+C {sg13g2_pr/cap_cmim.sym} 550 840 0 0 {name=Crf2
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 550 810 0 0 {name=l86 sig_type=std_logic lab=vs}
+C {devices/lab_pin.sym} 550 870 0 0 {name=l87 sig_type=std_logic lab=vr}
+C {sg13g2_pr/cap_cmim.sym} 750 840 0 0 {name=Crf3
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 750 810 0 0 {name=l88 sig_type=std_logic lab=vs}
+C {devices/lab_pin.sym} 750 870 0 0 {name=l89 sig_type=std_logic lab=vr}
+C {sg13g2_pr/cap_cmim.sym} 950 840 0 0 {name=Crf4
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 950 810 0 0 {name=l90 sig_type=std_logic lab=vs}
+C {devices/lab_pin.sym} 950 870 0 0 {name=l91 sig_type=std_logic lab=vr}
+C {gamlay_lead.sym} 1150 840 0 0 {name=Wr spiceprefix=X l=10e-6 w=30e-6}
+C {devices/lab_pin.sym} 1090 820 0 0 {name=l92 sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 1090 840 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1090 860 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1150 740 0 0 {name=Cdec
 model=cap_cmim
 w=30e-6
 l=30e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 710 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1150 710 0 0 {name=l72 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 1150 770 0 0 {name=l73 sig_type=std_logic lab=dec}
 C {sg13g2_pr/rppd.sym} 1350 740 0 0 {name=Rdec
 w=10e-6
@@ -240,22 +276,30 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 1350 710 0 0 {name=l74 sig_type=std_logic lab=dec}
 C {devices/lab_pin.sym} 1350 770 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {output to 50 ohm: series cmim, and a shunt resistor that loads the low frequencies} 0 910 0 0 0.3 0.3 {}
+T {output: series cmim into the next stage, and a resistor behind a cmim that loads the low frequencies} 0 910 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 150 1000 0 0 {name=Cout
 model=cap_cmim
-w=3e-6
-l=3e-6
+w=8.1e-6
+l=8.1e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 150 970 0 0 {name=l76 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 150 1030 0 0 {name=l77 sig_type=std_logic lab=RFOUT}
 C {sg13g2_pr/rppd.sym} 350 1000 0 0 {name=Rout
 w=0.5e-6
-l=1.5e-6
+l=6e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {devices/lab_pin.sym} 350 970 0 0 {name=l78 sig_type=std_logic lab=RFOUT}
-C {devices/lab_pin.sym} 350 1030 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 350 1030 0 0 {name=l79 sig_type=std_logic lab=rl}
+C {sg13g2_pr/cap_cmim.sym} 550 1000 0 0 {name=Cl
+model=cap_cmim
+w=26e-6
+l=26e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 550 970 0 0 {name=l95 sig_type=std_logic lab=rl}
+C {devices/lab_pin.sym} 550 1030 0 0 {name=l96 sig_type=std_logic lab=VSS}

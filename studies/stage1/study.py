@@ -23,6 +23,7 @@ from gamlay.inductor.coil import Inductor
 from gamlay.inductor.model import Lead, Model
 from gamlay.noise import cascade_nf_db
 from studies import arguments
+from studies.netlist import value_of, with_values
 from studies.nfmin_sizing import study as nfmin
 from studies.stage1 import summary
 
@@ -83,35 +84,6 @@ def stage_netlist():
     if not STAGE.is_file():
         raise StudyError(f"{STAGE} is missing; run `make stages`")
     return STAGE.read_text()
-
-
-def instance_line(netlist, instance):
-    lines = netlist.splitlines()
-    hits = [i for i, line in enumerate(lines) if line.split()[:1] == [instance]]
-    if len(hits) != 1:
-        raise StudyError(f"{len(hits)} instances named {instance} in the stage netlist")
-    return lines, hits[0]
-
-
-def value_of(netlist, instance, key):
-    lines, index = instance_line(netlist, instance)
-    match = re.search(rf"\s{key}=(\S+)", lines[index])
-    if not match:
-        raise StudyError(f"{instance} has no {key}=")
-    return float(match.group(1))
-
-
-def with_values(netlist, instance, **values):
-    """netlist with key=value set on the instance's line; each key must be there already."""
-    lines, index = instance_line(netlist, instance)
-    line = lines[index]
-    for key, value in values.items():
-        pattern = re.compile(rf"(\s{key}=)\S+")
-        if not pattern.search(line):
-            raise StudyError(f"{instance} has no {key}=")
-        line = pattern.sub(lambda match: f"{match.group(1)}{value:.6g}", line, count=1)
-    lines[index] = line
-    return "\n".join(lines) + "\n"
 
 
 def with_emitters(netlist, nx):

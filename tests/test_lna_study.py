@@ -1,0 +1,145 @@
+import numpy
+import pytest
+import skrf
+
+from gamlay.inductor.model import Lead, Model
+from studies.lna import study
+from studies.netlist import NetlistError, value_of, with_values
+
+NETLIST = """* two blocks
+.subckt top A B VSS
+x1 A m VSS first
+x2 m B VSS second
+.ends
+.subckt first A B VSS
+XW1 A a1 VSS lead l=20e-6 w=6e-6
+XL1 a1 a2 VSS inductor w=6e-6 s=2e-6 d=80e-6 nr_r=1
+XW2 a2 B VSS lead l=20e-6 w=6e-6
+XC1 B VSS cap_cmim w=10e-6 l=10e-6 m=1
+.ends
+.subckt second A B VSS
+XL1 A B VSS inductor w=4e-6 s=2e-6 d=30e-6 nr_r=2
+.ends
+"""
+
+
+def test_an_instance_is_found_within_its_block():
+    assert value_of(NETLIST, "XL1", "d", block="first") == pytest.approx(80e-6)
+    assert value_of(NETLIST, "XL1", "d", block="second") == pytest.approx(30e-6)
+    edited = with_values(NETLIST, "XL1", block="second", d=40e-6)
+    assert value_of(edited, "XL1", "d", block="first") == pytest.approx(80e-6)
+    assert value_of(edited, "XL1", "d", block="second") == pytest.approx(40e-6)
+
+
+def test_an_instance_in_two_blocks_is_refused_without_its_block():
+    with pytest.raises(NetlistError, match="2 instances named XL1"):
+        value_of(NETLIST, "XL1", "d")
+
+
+def test_a_missing_key_or_block_is_refused():
+    with pytest.raises(NetlistError, match="has no q="):
+        with_values(NETLIST, "XL1", block="first", q=1)
+    with pytest.raises(NetlistError, match="0 subcircuits named third"):
+        value_of(NETLIST, "XL1", "d", block="third")
+    with pytest.raises(NetlistError, match="no .ends"):
+        value_of(NETLIST.replace(".ends\n.subckt second", ".subckt second", 1).rsplit(".ends", 1)[0], "XL1", "d",
+                 block="second")
+
+
+@pytest.mark.parametrize("factor", [1.108, 0.907])
+def test_every_coil_and_lead_is_scaled_in_inductance(factor):
+    scaled = study.scaled_inductances(NETLIST, factor)
+    for block, turns, width, spacing in (("first", 1, 6, 2), ("second", 2, 4, 2)):
+        before = value_of(NETLIST, "XL1", "d", block=block) * 1e6
+        after = value_of(scaled, "XL1", "d", block=block) * 1e6
+        ratio = Model(width, spacing, after, turns).inductance / Model(width, spacing, before, turns).inductance
+        assert ratio == pytest.approx(factor, rel=1e-4)
+    length = value_of(scaled, "XW1", "l", block="first") * 1e6
+    assert Lead(length, 6).inductance / Lead(20, 6).inductance == pytest.approx(factor, rel=1e-4)
+    assert value_of(scaled, "XC1", "w", block="first") == pytest.approx(10e-6)
+
+
+FREQUENCIES = [57e9, 60e9, 66e9]
+
+
+def network(gains):
+    frequency = skrf.Frequency.from_f(numpy.array(FREQUENCIES[:len(gains)]), unit="hz")
+    s = numpy.zeros((len(gains), 2, 2), dtype=complex)
+    s[:, 1, 0] = numpy.sqrt(gains)
+    s[:, 0, 1] = 1e-4
+    return skrf.Network(frequency=frequency, s=s)
+
+
+def stages(*gains):
+    return [study.Stage("typical", None, network(g), []) for g in gains]
+
+
+@pytest.mark.parametrize("first, second", [([1, 4, 2], [1, 2, 3]), ([1, 2, 3], [1, 4, 2])])
+def test_each_stage_peak_is_its_own_greatest_in_both_orders(first, second):
+    peaks = study.stage_peaks(stages(first, second, [1, 1, 1]), span=(57e9, 66e9))
+    for (frequency, peak, _, _), gains in zip(peaks, (first, second)):
+        assert frequency == pytest.approx(FREQUENCIES[gains.index(max(gains))])
+        assert peak == pytest.approx(10 * numpy.log10(max(gains)), abs=1e-3)
+
+
+def test_a_tied_peak_takes_the_lowest_frequency():
+    frequency, _, _, _ = study.stage_peaks(stages([2, 2, 1], [1, 1, 1], [1, 1, 1]), span=(57e9, 66e9))[0]
+    assert frequency == pytest.approx(57e9)
+
+
+@pytest.mark.parametrize("rows", [[(57e9, 3.0), (60e9, 4.0), (66e9, 3.5)], [(57e9, 4.0), (60e9, 3.0), (66e9, 3.5)]])
+def test_the_greatest_noise_figure_in_both_orders(rows):
+    frequency, value = study.greatest(rows, 57e9, 66e9)
+    assert value == 4.0
+    assert frequency == [f for f, v in rows if v == 4.0][0]
+
+
+def test_a_band_the_rows_do_not_cover_is_refused():
+    with pytest.raises(ValueError):
+        study.greatest([(58e9, 3.0), (66e9, 3.5)], 57e9, 66e9)
+
+
+LNA = """* three stages
+.subckt lna RFIN RFOUT VDD VSS IREF1 IREF2 IREF3
+xs1 RFIN n1 VDD VSS IREF1 stage1
+.ends
+.subckt stage1 RFIN RFOUT VDD VSS IREF
+xcore c bcb bce e VSS stage1_core
+XWe1 e e1 VSS lead l=20e-6 w=4e-6
+XLe e1 e2 VSS inductor w=4e-6 s=2e-6 d=27.5e-6 nr_r=1
+XWe2 e2 VSS VSS lead l=20e-6 w=4e-6
+xbypass xb xbl VSS cmim_array
+XWb xbl VSS VSS lead l=10e-6 w=10e-6
+.ends
+.subckt stage2 RFIN RFOUT VDD VSS IREF
+xbypass xb xbl VSS cmim_array
+XWb xbl VSS VSS lead l=10e-6 w=10e-6
+.ends
+.subckt stage3 RFIN RFOUT VDD VSS IREF
+xbypass xb xbl VSS cmim_array
+XWb xbl VSS VSS lead l=10e-6 w=10e-6
+.ends
+.subckt stage1_core C BCB BCE E SUB
+XQCE1 MID BCE E SUB npn13G2 Nx=6
+XQCB1 C BCB MID SUB npn13G2 Nx=6
+.ends
+.subckt stage3_core C BCB BCE E SUB
+XQCE1 MID BCE E SUB npn13G2 Nx=6
+XQCB1 C BCB MID SUB npn13G2 Nx=6
+.ends
+"""
+
+
+def test_the_planted_cases_change_only_their_own_part():
+    cases = dict(study.cases(LNA))
+    shorted = cases["Le shorted"]
+    assert "XLe" not in shorted and "Vshort e VSS 0" in shorted
+    halved = cases["stage 1 emitters halved"]
+    assert value_of(halved, "XQCE1", "Nx", block="stage1_core") == 3
+    assert value_of(halved, "XQCB1", "Nx", block="stage1_core") == 3
+    assert value_of(halved, "XQCE1", "Nx", block="stage3_core") == 6
+    opened = cases["stage 2 CB bypass removed"]
+    assert opened.count("xbypass") == 2
+    with pytest.raises(NetlistError):
+        value_of(opened, "XWb", "l", block="stage2")
+    assert value_of(opened, "XWb", "l", block="stage3") == pytest.approx(10e-6)

@@ -36,6 +36,8 @@ sign-off check and then `signoff/pending`.
 | ind_250ph | `Inductor(width=2.5, spacing=2.0, turns=2, inner=37.89)` | a two-turn coil of 250 pH at 60 GHz with a TopMetal1 underpass |
 | stub_130ph | `Stub(length=246.12, width=6.0)` | a shorted stub of 130 pH at 60 GHz, its far end on the guard ring |
 | stage1_core | `CascodeCore(nx=6)` | the LNA's stage-1 core, a CE and a CB npn13G2 of six emitters |
+| stage2_core | `CascodeCore(nx=4)` | the LNA's stage-2 core, a CE and a CB npn13G2 of four emitters |
+| stage3_core | `CascodeCore(nx=6)` | the LNA's stage-3 core, drawn as its own cell so that stage 1's record can change alone |
 
 Two cells are abutted by placing their outlines (the ring's outer edge, drawn on prBoundary) edge to
 edge, and their rings then merge. An inductor's ring lies at its keep-out and is open in its top side, so
@@ -86,6 +88,15 @@ meets its circuit through a lead, a straight TopMetal2 strip that the `lead` sub
 `xschem/stage1.sch` is the noise-matched input stage. The study chooses its input match, its output and
 its stabilising resistors, checks that the schematic holds the choice, and records it at the three
 corners. `doc/stage1.md` describes the stage and its figures.
+
+    make lna              # the LNA's netlist, build/stages/lna.spice, with its stages and the coil model
+    make study-lna        # the LNA study, outside CI: tables and plots into doc/lna/
+
+`xschem/lna.sch` and its symbol `xschem/lna.sym` place the three stages in a row, with the ports RFIN,
+RFOUT, VDD, VSS and one reference-current input per stage (IREF1 to IREF3). Stages 2 and 3 are
+`xschem/stage2.sch` and `xschem/stage3.sch`. The study records the stagger-tuned LNA at the three corners,
+each stage in its place, the cascade noise budget against the whole chain, the peaks moved by 5%, the
+planted cases and the floorplan sum, and `doc/lna.md` describes the design and its figures.
 
 ## Repository
 

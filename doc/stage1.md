@@ -9,6 +9,13 @@ VDD, VSS and IREF. The coils are modelled by gamlay's coil model, whose closed f
 partial-element solve of the drawn shape (`doc/inductors.md`). Every figure below comes from `make
 study-stage1` on commit 2057311, whose tables are in `doc/stage1/tables.md`.
 
+In the LNA, stage 1's output is the inter-stage network into stage 2, so its output parts were tuned
+again there and the schematic no longer holds every value below (`doc/lna.md` gives them). The collector
+feed, the series cmim and both resistors at the output moved, the output resistor now sits behind a
+cmim because the node it loads is stage 2's biased base, and the supply reaches the stage through a lead
+to its own node with four 30 um cmim as its RF bypass. The input match, the core and its bias are as
+below, and so are the figures, which describe the stage as it was on commit 2057311 into a 50 ohm port.
+
 ## The circuit
 
 | part | instance | value | role |
