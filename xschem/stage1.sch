@@ -200,7 +200,7 @@ C {gamlay_lead.sym} 150 740 0 0 {name=Wc1 spiceprefix=X l=20e-6 w=8e-6}
 C {devices/lab_pin.sym} 90 720 0 0 {name=l59 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 90 740 0 0 {name=l60 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 90 760 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {gamlay_inductor.sym} 350 740 0 0 {name=Lc model=inductor spiceprefix=X w=8e-6 s=2e-6 d=87e-6 nr_r=1}
+C {gamlay_inductor.sym} 350 740 0 0 {name=Lc model=inductor spiceprefix=X w=8e-6 s=2e-6 d=86.5e-6 nr_r=1}
 C {devices/lab_pin.sym} 290 720 0 0 {name=l62 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 290 740 0 0 {name=l63 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 290 760 0 0 {name=l64 sig_type=std_logic lab=VSS}
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 490 740 0 0 {name=l66 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 490 760 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 750 740 0 0 {name=Rp
 w=0.5e-6
-l=9.5e-6
+l=11e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -279,15 +279,15 @@ C {devices/lab_pin.sym} 1350 770 0 0 {name=l75 sig_type=std_logic lab=VSS}
 T {output: series cmim into the next stage, and a resistor behind a cmim that loads the low frequencies} 0 910 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 150 1000 0 0 {name=Cout
 model=cap_cmim
-w=8.1e-6
-l=8.1e-6
+w=6.9e-6
+l=6.9e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 150 970 0 0 {name=l76 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 150 1030 0 0 {name=l77 sig_type=std_logic lab=RFOUT}
 C {sg13g2_pr/rppd.sym} 350 1000 0 0 {name=Rout
 w=0.5e-6
-l=6e-6
+l=6.3e-6
 model=rppd
 body=VSS
 spiceprefix=X

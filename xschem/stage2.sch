@@ -14,15 +14,15 @@ C {gamlay_lead.sym} 150 -300 0 0 {name=Wi spiceprefix=X l=20e-6 w=6e-6}
 C {devices/lab_pin.sym} 90 -320 0 0 {name=l1 sig_type=std_logic lab=RFIN}
 C {devices/lab_pin.sym} 90 -300 0 0 {name=l2 sig_type=std_logic lab=bce}
 C {devices/lab_pin.sym} 90 -280 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {gamlay_lead.sym} 350 -300 0 0 {name=Ws1 spiceprefix=X l=20e-6 w=6e-6}
+C {gamlay_lead.sym} 350 -300 0 0 {name=Ws1 spiceprefix=X l=20e-6 w=4e-6}
 C {devices/lab_pin.sym} 290 -320 0 0 {name=l4 sig_type=std_logic lab=bce}
 C {devices/lab_pin.sym} 290 -300 0 0 {name=l5 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 290 -280 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {gamlay_inductor.sym} 550 -300 0 0 {name=Ls model=inductor spiceprefix=X w=6e-6 s=2e-6 d=147.5e-6 nr_r=1}
+C {gamlay_inductor.sym} 550 -300 0 0 {name=Ls model=inductor spiceprefix=X w=4e-6 s=2e-6 d=63.5e-6 nr_r=2}
 C {devices/lab_pin.sym} 490 -320 0 0 {name=l7 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 490 -300 0 0 {name=l8 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 490 -280 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {gamlay_lead.sym} 750 -300 0 0 {name=Ws2 spiceprefix=X l=10e-6 w=6e-6}
+C {gamlay_lead.sym} 750 -300 0 0 {name=Ws2 spiceprefix=X l=10e-6 w=4e-6}
 C {devices/lab_pin.sym} 690 -320 0 0 {name=l10 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 690 -300 0 0 {name=l11 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 690 -280 0 0 {name=l12 sig_type=std_logic lab=VSS}
@@ -198,7 +198,7 @@ C {gamlay_lead.sym} 150 740 0 0 {name=Wc1 spiceprefix=X l=20e-6 w=8e-6}
 C {devices/lab_pin.sym} 90 720 0 0 {name=l62 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 90 740 0 0 {name=l63 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 90 760 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {gamlay_inductor.sym} 350 740 0 0 {name=Lc model=inductor spiceprefix=X w=8e-6 s=2e-6 d=84.5e-6 nr_r=1}
+C {gamlay_inductor.sym} 350 740 0 0 {name=Lc model=inductor spiceprefix=X w=8e-6 s=2e-6 d=85e-6 nr_r=1}
 C {devices/lab_pin.sym} 290 720 0 0 {name=l65 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 290 740 0 0 {name=l66 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 290 760 0 0 {name=l67 sig_type=std_logic lab=VSS}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 490 740 0 0 {name=l69 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} 490 760 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 750 740 0 0 {name=Rp
 w=0.5e-6
-l=13.8e-6
+l=13.4e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -278,15 +278,15 @@ C {devices/lab_pin.sym} 1550 1030 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {output: series cmim into the next stage, and a resistor behind a cmim that loads the low frequencies} 0 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 150 1260 0 0 {name=Cout
 model=cap_cmim
-w=2.8e-6
-l=2.8e-6
+w=2.7e-6
+l=2.7e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 150 1230 0 0 {name=l91 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 150 1290 0 0 {name=l92 sig_type=std_logic lab=RFOUT}
 C {sg13g2_pr/rppd.sym} 350 1260 0 0 {name=Rout
 w=0.5e-6
-l=5.7e-6
+l=5.5e-6
 model=rppd
 body=VSS
 spiceprefix=X

@@ -14,15 +14,15 @@ C {gamlay_lead.sym} 150 -300 0 0 {name=Wi spiceprefix=X l=20e-6 w=6e-6}
 C {devices/lab_pin.sym} 90 -320 0 0 {name=l1 sig_type=std_logic lab=RFIN}
 C {devices/lab_pin.sym} 90 -300 0 0 {name=l2 sig_type=std_logic lab=bce}
 C {devices/lab_pin.sym} 90 -280 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {gamlay_lead.sym} 350 -300 0 0 {name=Ws1 spiceprefix=X l=20e-6 w=6e-6}
+C {gamlay_lead.sym} 350 -300 0 0 {name=Ws1 spiceprefix=X l=20e-6 w=3e-6}
 C {devices/lab_pin.sym} 290 -320 0 0 {name=l4 sig_type=std_logic lab=bce}
 C {devices/lab_pin.sym} 290 -300 0 0 {name=l5 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 290 -280 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {gamlay_inductor.sym} 550 -300 0 0 {name=Ls model=inductor spiceprefix=X w=6e-6 s=2e-6 d=114.5e-6 nr_r=1}
+C {gamlay_inductor.sym} 550 -300 0 0 {name=Ls model=inductor spiceprefix=X w=3e-6 s=2e-6 d=37e-6 nr_r=2}
 C {devices/lab_pin.sym} 490 -320 0 0 {name=l7 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 490 -300 0 0 {name=l8 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 490 -280 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {gamlay_lead.sym} 750 -300 0 0 {name=Ws2 spiceprefix=X l=10e-6 w=6e-6}
+C {gamlay_lead.sym} 750 -300 0 0 {name=Ws2 spiceprefix=X l=10e-6 w=3e-6}
 C {devices/lab_pin.sym} 690 -320 0 0 {name=l10 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 690 -300 0 0 {name=l11 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 690 -280 0 0 {name=l12 sig_type=std_logic lab=VSS}
@@ -218,7 +218,7 @@ C {gamlay_lead.sym} 150 740 0 0 {name=Wc1 spiceprefix=X l=20e-6 w=8e-6}
 C {devices/lab_pin.sym} 90 720 0 0 {name=l62 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 90 740 0 0 {name=l63 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 90 760 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {gamlay_inductor.sym} 350 740 0 0 {name=Lc model=inductor spiceprefix=X w=8e-6 s=2e-6 d=86e-6 nr_r=1}
+C {gamlay_inductor.sym} 350 740 0 0 {name=Lc model=inductor spiceprefix=X w=8e-6 s=2e-6 d=88.5e-6 nr_r=1}
 C {devices/lab_pin.sym} 290 720 0 0 {name=l65 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 290 740 0 0 {name=l66 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 290 760 0 0 {name=l67 sig_type=std_logic lab=VSS}
@@ -298,21 +298,21 @@ C {devices/lab_pin.sym} 1550 1030 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {output to 50 ohm: series cmim and series coil after the collector's tank, a resistor at the port, and an RC across the collector} 0 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 150 1260 0 0 {name=Cout
 model=cap_cmim
-w=3.5e-6
-l=3.5e-6
+w=3.4e-6
+l=3.4e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 150 1230 0 0 {name=l91 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 150 1290 0 0 {name=l92 sig_type=std_logic lab=o1}
-C {gamlay_lead.sym} 350 1260 0 0 {name=Wo1 spiceprefix=X l=20e-6 w=6e-6}
+C {gamlay_lead.sym} 350 1260 0 0 {name=Wo1 spiceprefix=X l=20e-6 w=3e-6}
 C {devices/lab_pin.sym} 290 1240 0 0 {name=l93 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 290 1260 0 0 {name=l94 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 290 1280 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {gamlay_inductor.sym} 550 1260 0 0 {name=Lo model=inductor spiceprefix=X w=6e-6 s=2e-6 d=128e-6 nr_r=1}
+C {gamlay_inductor.sym} 550 1260 0 0 {name=Lo model=inductor spiceprefix=X w=3e-6 s=2e-6 d=45e-6 nr_r=2}
 C {devices/lab_pin.sym} 490 1240 0 0 {name=l96 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 490 1260 0 0 {name=l101 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 490 1280 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {gamlay_lead.sym} 750 1260 0 0 {name=Wo2 spiceprefix=X l=20e-6 w=6e-6}
+C {gamlay_lead.sym} 750 1260 0 0 {name=Wo2 spiceprefix=X l=20e-6 w=3e-6}
 C {devices/lab_pin.sym} 690 1240 0 0 {name=l103 sig_type=std_logic lab=o3}
 C {devices/lab_pin.sym} 690 1260 0 0 {name=l104 sig_type=std_logic lab=RFOUT}
 C {devices/lab_pin.sym} 690 1280 0 0 {name=l105 sig_type=std_logic lab=VSS}
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 950 1230 0 0 {name=l106 sig_type=std_logic lab=RFOUT}
 C {devices/lab_pin.sym} 950 1290 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1150 1260 0 0 {name=Rpar
 w=0.5e-6
-l=1.25e-6
+l=1.15e-6
 model=rppd
 body=VSS
 spiceprefix=X
