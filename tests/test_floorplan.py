@@ -118,3 +118,13 @@ def test_every_instance_of_stage1_is_sized():
     assert [name for name in found if name.startswith("X")] == ["XLin", "XLe", "XLc"]
     # XQref and the stage1_core cell
     assert found["devices"].count == 2
+
+
+@pytest.mark.parametrize("first, second", [(0.012, 0.015), (0.015, 0.012)])
+def test_the_worst_coupling_is_the_greatest_in_both_orders(monkeypatch, first, second):
+    plan = floorplan_of(CASES / "floorplan_twice.spice")
+    values = {"right": first, "above": second}
+    monkeypatch.setattr("studies.lna.floorplan.pair_coupling", lambda one, two, direction: values[direction])
+    worst = worst_coupling(plan)
+    assert worst.factor == max(first, second)
+    assert worst.direction == ("right" if first > second else "above")

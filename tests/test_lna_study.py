@@ -143,3 +143,16 @@ def test_the_planted_cases_change_only_their_own_part():
     with pytest.raises(NetlistError):
         value_of(opened, "XWb", "l", block="stage2")
     assert value_of(opened, "XWb", "l", block="stage3") == pytest.approx(10e-6)
+
+
+@pytest.mark.parametrize("value, low, high, expected", [
+    (18.0, 18.0, None, True), (17.99, 18.0, None, False), (-12.0, None, -12.0, True), (-11.99, None, -12.0, False),
+])
+def test_a_target_is_met_at_its_bound_and_missed_just_past_it(value, low, high, expected):
+    assert study.meets(value, low, high) is expected
+
+
+def test_the_mu_row_means_mu_above_1():
+    assert study.row_passes(1.0001, 1, None, "mu_min")
+    assert not study.row_passes(1.0, 1, None, "mu_min")
+    assert study.row_passes(15.0, 15, None, "s21_60g")

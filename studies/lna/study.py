@@ -20,9 +20,8 @@ from gamlay import chain, ngspice, rf
 from gamlay.noise import cascade_nf_db
 from gamlay.inductor.model import Lead, Model
 from studies import arguments
-from studies.lna import floorplan, summary
+from studies.lna import floorplan
 from studies.netlist import value_of, with_line, with_values, without
-from studies.nfmin_sizing.summary import run_name
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
@@ -58,6 +57,50 @@ TARGETS = {
 
 class StudyError(RuntimeError):
     pass
+
+
+# judging a figure
+
+def meets(value, low, high):
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def row_passes(value, low, high, row):
+    # the specification's mu row means mu above 1, not equal to it
+    if row == "mu_min":
+        return value > low
+    return meets(value, low, high)
+
+
+def figure_of(figures, name):
+    """The figure that a target or a row names, from a corner's Figures."""
+    values = {
+        "s21_60g_db": figures.s21_60g_db, "s21_60g_fast_db": figures.s21_60g_db,
+        "s21_droop_db": figures.s21_droop_db, "nf_max_db": figures.nf_max_db, "s11_max_db": figures.s11_max_db,
+        "mu_min": figures.mu_min[0], "pdc_mw": figures.pdc_mw,
+    }
+    return values[name]
+
+
+def judged_targets(results, shifted):
+    """(figure, corner, value, low, high, met) of every target, the peaks moved by 5% as their own figures."""
+    rows = []
+    for name, limits in TARGETS.items():
+        for where, (low, high) in limits.items():
+            for corner in (CORNERS if where == "every" else (where,)):
+                if name == "shifted_droop_db":
+                    for factor, figures in shifted.items():
+                        value = figures.s21_droop_db
+                        rows.append((f"{name}, L x {factor:g}", corner, value, low, high, meets(value, low, high)))
+                    continue
+                value = figure_of(results[corner], name)
+                rows.append((name, corner, value, low, high, meets(value, low, high)))
+    return rows
+
+
+def failed_rows(figures, rows):
+    """The binding rows, of (row, figure, min, max), that a corner's Figures fail."""
+    return [row for row, name, low, high in rows if not row_passes(figure_of(figures, name), low, high, row)]
 
 
 def corners():
@@ -348,6 +391,10 @@ def cases(netlist):
 
 
 def main(argv=None):
+    # the plotting packages are installed for the studies only, so the unit tests of this module go without them
+    from studies.lna import summary
+    from studies.nfmin_sizing.summary import run_name
+
     build, report, jobs = arguments("python3 -m studies.lna.study", argv)
     runner = Runner(build, jobs)
     drawn = lna_netlist()
@@ -369,8 +416,9 @@ def main(argv=None):
 
     summary.write(report, summary.Study(
         results=results, peaks=peaks, budgets=budgets, shifted=shifted, planted=planted, area=area, floor=floor,
-        attempts=tried, rail=rail,
-        targets=TARGETS, rows=binding_rows(), stages=STAGES, mirrors=MIRRORS, references=REFERENCES,
+        attempts=tried, rail=rail, targets=judged_targets(results, shifted),
+        failed={case: {corner: failed_rows(f, binding_rows()) for corner, f in runs.items()} for case, runs in planted.items()},
+        stages=STAGES, mirrors=MIRRORS, references=REFERENCES,
         points=POINTS, runs=runner.count, commit=run_name(),
     ))
     return 0

@@ -25,8 +25,8 @@ class Study:
     floor: list
     attempts: dict
     rail: tuple
-    targets: dict
-    rows: list
+    targets: list
+    failed: dict
     stages: tuple
     mirrors: dict
     references: dict
@@ -51,20 +51,6 @@ def nf_at(figures, frequency):
     return rf.at_frequency([(f, [v]) for f, v in figures.nf], frequency)[0]
 
 
-def figure_of(figures, name):
-    """The figure that a target or a row names, from a corner's Figures."""
-    values = {
-        "s21_60g_db": figures.s21_60g_db, "s21_60g_fast_db": figures.s21_60g_db,
-        "s21_droop_db": figures.s21_droop_db, "nf_max_db": figures.nf_max_db, "s11_max_db": figures.s11_max_db,
-        "mu_min": figures.mu_min[0], "pdc_mw": figures.pdc_mw,
-    }
-    return values[name]
-
-
-def meets(value, low, high):
-    return (low is None or value >= low) and (high is None or value <= high)
-
-
 def bound(low, high):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
@@ -85,21 +71,8 @@ def corner_rows(study):
 
 
 def target_rows(study):
-    rows = []
-    for name, limits in study.targets.items():
-        for where, (low, high) in limits.items():
-            corners = list(study.results) if where == "every" else [where]
-            for corner in corners:
-                if name == "shifted_droop_db":
-                    for factor, f in study.shifted.items():
-                        value = f.s21_droop_db
-                        rows.append((f"{name}, L x {factor:g}", corner, db(value), bound(low, high),
-                                     "met" if meets(value, low, high) else "missed"))
-                    continue
-                value = figure_of(study.results[corner], name)
-                rows.append((name, corner, db(value, 3 if name == "mu_min" else 2), bound(low, high),
-                             "met" if meets(value, low, high) else "missed"))
-    return rows
+    return [(name, corner, db(value, 3 if name == "mu_min" else 2), bound(low, high), "met" if met else "missed")
+            for name, corner, value, low, high, met in study.targets]
 
 
 def peak_rows(study):
@@ -153,18 +126,11 @@ def planted_rows(study):
     rows = []
     for case, results in study.planted.items():
         for corner, f in results.items():
-            failing = [row for row, name, low, high in study.rows if not row_passes(figure_of(f, name), low, high, row)]
+            failing = study.failed[case][corner]
             rows.append((case, corner, db(f.s21_60g_db), db(f.s21_droop_db), db(f.nf_max_db), db(f.s11_max_db),
                          db(f.mu_min[0], 3), " / ".join(f"{c * 1e3:.2f}" for c in f.currents),
                          ", ".join(failing) if failing else "none"))
     return rows
-
-
-def row_passes(value, low, high, row):
-    # the specification's mu row means mu above 1, not equal to it
-    if row == "mu_min":
-        return value > low
-    return meets(value, low, high)
 
 
 # plots
