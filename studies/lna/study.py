@@ -347,8 +347,8 @@ def degeneration_shorted(netlist):
 
 def emitters_halved(netlist):
     for device in ("XQCE1", "XQCB1"):
-        line_nx = int(value_of(netlist, device, "Nx", block="stage1_core"))
-        netlist = with_values(netlist, device, block="stage1_core", Nx=line_nx // 2)
+        emitters = int(value_of(netlist, device, "Nx", block="stage1_core"))
+        netlist = with_values(netlist, device, block="stage1_core", Nx=emitters // 2)
     return netlist
 
 

@@ -8,7 +8,7 @@ bias, its own CB base bypass and its own decoupled supply node. The schematic is
 the symbol `xschem/lna.sym`, and the stages are `xschem/stage1.sch`, `xschem/stage2.sch` and
 `xschem/stage3.sch`. `make lna` netlists it as the subcircuit `lna` into `build/stages/lna.spice`.
 
-Every figure below comes from `make study-lna` on commit 0e1cb4b, whose tables are in
+Every figure below comes from `make study-lna` on commit 87587b0, whose tables are in
 `doc/lna/tables.md`. The study runs the netlisted schematic with the coil model and every lead, fed
 through a stand-in for the package (1 nH with 1 ohm in series from an ideal supply). It is a schematic
 study. There is no layout yet, so there is no wiring capacitance beyond the leads.
