@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-BENCHES := ft
+BENCHES := ft sp noise dc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # xschem exits 1 with no netlist where HOME has no .xschem, and where many start in one second
@@ -18,7 +18,7 @@ XSCHEM := mkdir -p $(HOME)/.xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/x
 XSCHEM_TCL := set undo_type memory
 
 .PHONY: all prims stages lna benches models update-benches update-models update-digests signoff test clean study-nfmin study-stage1 \
-	study-coils bench-coils update-fit study-lna
+	study-coils bench-coils update-fit study-lna study-sweep
 .DELETE_ON_ERROR:
 
 all: prims stages benches
@@ -120,6 +120,10 @@ study-stage1: $(VENV)/study stages
 # the LNA study, outside CI: its tables and plots go to doc/lna
 study-lna: $(VENV)/study lna
 	$(PYTHON) -m studies.lna.study build/study/lna doc/lna --jobs $(STUDY_JOBS)
+
+# the sp and noise benches of sign-off against the LNA study's sweeps and finer ones, outside CI: doc/benches/sweep.md
+study-sweep: $(VENV)/study lna
+	$(PYTHON) -m studies.sweep.study build/study/sweep doc/benches --jobs $(STUDY_JOBS)
 
 # the coil solve, outside CI: the table that the coil model is fitted to; one BLAS thread a worker
 SOLVE_ENV := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1

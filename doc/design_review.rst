@@ -46,7 +46,8 @@ not yet.
      - high
      - Each RF lead, emitter return and CB bypass path enters the LNA's netlist as series L and R from
        its drawn geometry, in its coil's model or as a recognised inductor device.
-     - Not built yet. The LNA's own extraction carries it (``rx60:pex``).
+     - Not built yet. The LNA's own extraction carries it. Its row ``rx60:pex`` left
+       ``signoff/pending`` while the LNA is judged on its schematic alone, and returns with the layout.
    * - 3
      - At code 15 the three stages draw 6 + 4 + 3 = 13 mA before bias, and a reference current that
        rises with temperature takes that to about 16 mA at 85 C. The LDO's line, PSRR and load benches

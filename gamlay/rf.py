@@ -415,3 +415,13 @@ def greatest_nf_db(rows, temp_c, low, high):
     span = band_span(frequencies, low, high)
     figures = [refer_sp_figure_db(real_figure(frequency, values), temp_c) for frequency, values in rows[span]]
     return extreme(figures, frequencies[span], greatest=True)
+
+
+def greatest_noise_db(figures, low, high):
+    """The greatest of (frequency, noise figure in dB) rows from low to high inclusive, as (dB, frequency).
+
+    The rows are noise_figures' of a `.noise` bench, already referred to 290 K. A tie takes the lowest frequency.
+    """
+    frequencies = [frequency for frequency, _ in figures]
+    span = band_span(frequencies, low, high)
+    return extreme([figure for _, figure in figures[span]], frequencies[span], greatest=True)

@@ -16,7 +16,7 @@ SWEEP = [BELOW, LOW, 60e9, HIGH, ABOVE]
 TEMP = 27
 
 # every point of a hand-written sweep, unless a case sets a parameter of its own
-AMPLIFIER = {"s11": 0.06 + 0.08j, "s21": 2.4 + 3.2j, "s12": 0.01j, "s22": 0.08 - 0.06j, "nf": 4.0}
+AMPLIFIER = {"s11": 0.06 + 0.08j, "s21": 2.4 + 3.2j, "s12": 0.01j, "s22": 0.08 - 0.06j, "nf": 4.0, "noise": 4.0}
 
 
 def db(value):
@@ -47,9 +47,12 @@ def write_touchstone(path, rows):
 def sweep(tmp_path, parameter, values, frequencies=SWEEP):
     """The amplifier over frequencies, with parameter set to values[frequency] where given.
 
-    Returns the network read back from a Touchstone file, or for "nf" the rows read back from wrdata text.
+    Returns the network read back from a Touchstone file, for "nf" the rows read back from wrdata text, and for
+    "noise" the (frequency, dB) rows of a `.noise` bench.
     """
     points = [dict(AMPLIFIER, **({parameter: values[f]} if f in values else {})) for f in frequencies]
+    if parameter == "noise":
+        return [(f, point["noise"]) for f, point in zip(frequencies, points)]
     if parameter == "nf":
         text = "".join(f"{f:.9e} {point['nf']:.9e} 0.0\n" for f, point in zip(frequencies, points))
         return rf.read_wrdata(text, 1, complex_values=True)
@@ -75,6 +78,7 @@ FIGURES = {
     ),
     "mu": Figure(rf.least_mu, "s12", 0.1, 0.05, mu_by_hand),
     "NF": Figure(lambda rows, low, high: rf.greatest_nf_db(rows, TEMP, low, high), "nf", 6.0, 5.0, nf_by_hand),
+    "NF of .noise": Figure(rf.greatest_noise_db, "noise", 6.0, 5.0, lambda point: point["noise"]),
 }
 
 

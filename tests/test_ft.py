@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from gamlay import ft
+from gamlay.post import ft
 from gamlay.ngspice import run
 
 ROOT = Path(__file__).resolve().parent.parent

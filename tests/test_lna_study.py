@@ -87,18 +87,6 @@ def test_a_tied_peak_takes_the_lowest_frequency():
     assert frequency == pytest.approx(57e9)
 
 
-@pytest.mark.parametrize("rows", [[(57e9, 3.0), (60e9, 4.0), (66e9, 3.5)], [(57e9, 4.0), (60e9, 3.0), (66e9, 3.5)]])
-def test_the_greatest_noise_figure_in_both_orders(rows):
-    frequency, value = study.greatest(rows, 57e9, 66e9)
-    assert value == 4.0
-    assert frequency == [f for f, v in rows if v == 4.0][0]
-
-
-def test_a_band_the_rows_do_not_cover_is_refused():
-    with pytest.raises(ValueError):
-        study.greatest([(58e9, 3.0), (66e9, 3.5)], 57e9, 66e9)
-
-
 LNA = """* three stages
 .subckt lna RFIN RFOUT VDD VSS IREF1 IREF2 IREF3
 xs1 RFIN n1 VDD VSS IREF1 stage1

@@ -202,17 +202,9 @@ def read_chain(folder, corner, vdd, temp):
         corner=corner, currents=tuple(currents), supply=supply, pdc_mw=supply * vdd * 1e3, band=band, wide=wide,
         nf=nf, nfmin=nfmin, s21_db={f: rf.s21_db_at(band, f) for f in POINTS}, s21_60g_db=rf.s21_db_at(band, 60e9),
         s21_droop_db=rf.s21_droop_db(wide, *BAND), s11_max_db=rf.greatest_s11_db(band, *BAND)[0],
-        s22_max_db=rf.greatest_s22_db(band, *BAND)[0], nf_max_db=greatest(nf, *BAND)[1],
+        s22_max_db=rf.greatest_s22_db(band, *BAND)[0], nf_max_db=rf.greatest_noise_db(nf, *BAND)[0],
         peak=rf.s21_peak(wide), mu_min=rf.least_mu(wide, *WIDE), k_min=rf.least_k(wide, *WIDE),
     )
-
-
-def greatest(rows, low, high):
-    """(frequency, value) of the greatest value of (frequency, value) rows from low to high inclusive."""
-    frequencies = [f for f, _ in rows]
-    span = rf.band_span(frequencies, low, high)
-    value, frequency = rf.extreme([v for _, v in rows[span]], frequencies[span], greatest=True)
-    return frequency, value
 
 
 def run_stage(job):

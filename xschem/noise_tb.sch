@@ -1,0 +1,52 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Noise of the LNA from 57 to 66 GHz in 1 GHz steps by .noise, between a 50 ohm source and a 50 ohm load that
+are both noiseless. The post script adds the source's noise at 290 K. The supply is fed as in the sp bench.} 20 -460 0 0 0.3 0.3 {}
+C {lna.sym} 600 -200 0 0 {name=xdut}
+C {devices/lab_pin.sym} 500 -220 0 0 {name=l1 lab=rfin}
+C {devices/lab_pin.sym} 700 -220 0 1 {name=l2 lab=rfout}
+C {devices/lab_pin.sym} 600 -280 0 0 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 600 -90 0 0 {name=l4 lab=0}
+C {devices/lab_pin.sym} 500 -170 0 0 {name=l5 lab=iref1}
+C {devices/lab_pin.sym} 500 -150 0 0 {name=l6 lab=iref2}
+C {devices/lab_pin.sym} 500 -130 0 0 {name=l7 lab=iref3}
+C {devices/vsource.sym} 100 -60 0 0 {name=Vsupply value=\{vdd\}}
+C {devices/lab_pin.sym} 100 -90 0 0 {name=l8 lab=supply}
+C {devices/lab_pin.sym} 100 -30 0 0 {name=l9 lab=0}
+C {devices/ind.sym} 220 -60 0 0 {name=Lpackage value=1n m=1}
+C {devices/lab_pin.sym} 220 -90 0 0 {name=l10 lab=supply}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l11 lab=pin}
+C {devices/res.sym} 340 -60 0 0 {name=Rpackage value=1 m=1}
+C {devices/lab_pin.sym} 340 -90 0 0 {name=l12 lab=pin}
+C {devices/lab_pin.sym} 340 -30 0 0 {name=l13 lab=vdd}
+C {devices/isource.sym} 100 -240 0 0 {name=Iref1 value=\{iref1\}}
+C {devices/lab_pin.sym} 100 -270 0 0 {name=l14 lab=supply}
+C {devices/lab_pin.sym} 100 -210 0 0 {name=l15 lab=iref1}
+C {devices/isource.sym} 220 -240 0 0 {name=Iref2 value=\{iref2\}}
+C {devices/lab_pin.sym} 220 -270 0 0 {name=l16 lab=supply}
+C {devices/lab_pin.sym} 220 -210 0 0 {name=l17 lab=iref2}
+C {devices/isource.sym} 340 -240 0 0 {name=Iref3 value=\{iref3\}}
+C {devices/lab_pin.sym} 340 -270 0 0 {name=l18 lab=supply}
+C {devices/lab_pin.sym} 340 -210 0 0 {name=l19 lab=iref3}
+C {devices/vsource.sym} 800 -60 0 0 {name=Vsource value="dc 0 ac 1"}
+C {devices/lab_pin.sym} 800 -90 0 0 {name=l20 lab=source}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l21 lab=0}
+C {devices/res.sym} 920 -60 0 0 {name=Rsource value="50 noisy=0" m=1}
+C {devices/lab_pin.sym} 920 -90 0 0 {name=l22 lab=source}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l23 lab=rfin}
+C {devices/res.sym} 1040 -60 0 0 {name=Rload value="50 noisy=0" m=1}
+C {devices/lab_pin.sym} 1040 -90 0 0 {name=l24 lab=rfout}
+C {devices/lab_pin.sym} 1040 -30 0 0 {name=l25 lab=0}
+C {devices/code_shown.sym} 20 40 0 0 {name=sweep only_toplevel=true value="
+.param vdd=1.8 iref1=0.5e-3 iref2=0.375e-3 iref3=0.4e-3
+.control
+set noaskquit
+noise v(rfout) Vsource lin 10 57e9 66e9
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+"}

@@ -288,7 +288,7 @@ The collector supply and the CB base voltage follow the emitter through unity-ga
 that both stay `vdd` above it, as they are above the grounded emitter in the LNA. The substrate is tied to
 the emitter. The emitter current is stepped through 16 fixed values from 2 to 24 mA (the model's limit is
 3 mA per emitter), and at each the unity crossing of |h21| is found in an AC sweep from 1 GHz to 1 THz.
-The post script `python3 -m gamlay.ft` prints the greatest of them as `ft_peak_ghz`, and the collector
+The post script `python3 -m gamlay.post.ft` prints the greatest of them as `ft_peak_ghz`, and the collector
 current there as `ft_peak_ic_ma`. A garbled or missing line in the points file stops the figure.
 
 The measurement was compared with a second simulation in `tests/test_ft.py`: the same bare core biased at
