@@ -8,10 +8,11 @@ stops the figures.
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+from gamlay.post import report
 
 CODES = (0, 1, 15)
 FULL = 15
@@ -132,14 +133,7 @@ def read(path):
 
 
 def main():
-    try:
-        values = figures(os.environ.get("SIGNOFF_DIR", "."))
-    except DcError as error:
-        print(f"dc: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    return 0
+    return report("dc", figures, (DcError,))
 
 
 if __name__ == "__main__":

@@ -4,11 +4,10 @@ The deck writes noise.txt, wrdata of the input-referred noise density of a `.noi
 resistor is noiseless, and gamlay.rf adds the source's own noise at 290 K.
 """
 
-import os
 import sys
-from pathlib import Path
 
 from gamlay import rf
+from gamlay.post import report
 
 NOISE = "noise.txt"
 BAND = (57e9, 66e9)
@@ -21,18 +20,7 @@ def figures(text):
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / NOISE
-    try:
-        values = figures(path.read_text())
-    except OSError as error:
-        print(f"noise: {path} cannot be read: {error}", file=sys.stderr)
-        return 1
-    except rf.RfError as error:
-        print(f"noise: {path}: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("noise", lambda folder: figures((folder / NOISE).read_text()), (rf.RfError,))
 
 
 if __name__ == "__main__":

@@ -4,11 +4,10 @@ The deck writes lna.s2p, the S-parameters from 1 to 200 GHz in 1 GHz steps, in t
 figures take every swept point from 57 to 66 GHz inclusive, and the droop, K and mu the whole sweep.
 """
 
-import os
 import sys
-from pathlib import Path
 
 from gamlay import rf
+from gamlay.post import report
 
 TOUCHSTONE = "lna.s2p"
 BAND = (57e9, 66e9)
@@ -29,15 +28,7 @@ def figures(network):
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / TOUCHSTONE
-    try:
-        values = figures(rf.read_network(path))
-    except rf.RfError as error:
-        print(f"sp: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("sp", lambda folder: figures(rf.read_network(folder / TOUCHSTONE)), (rf.RfError,))
 
 
 if __name__ == "__main__":

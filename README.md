@@ -98,11 +98,31 @@ RFOUT, VDD, VSS and one reference-current input per stage (IREF1 to IREF3). Stag
 each stage in its place, the cascade noise budget against the whole chain, the peaks moved by 5%, the
 planted cases and the floorplan sum, and `doc/lna.md` describes the design and its figures.
 
+## The LNA in sign-off
+
+`signoff/rx60.toml` holds the LNA to the rows of the specification (`signoff/rx60.limits.toml`) on every
+`make test`. Until the LNA is laid out, signoff simulates its schematic, `build/stages/lna.spice` with the
+coil model, and judges each row as the item ROW/schematic, while each row's own item stays open in
+`signoff/pending`. Three testbenches print the figures, each drawn in xschem and netlisted into `benches/`:
+
+| bench | testbench | analysis | post script | prints |
+|---|---|---|---|---|
+| sp | `xschem/sp_tb.sch` | `.sp` from 1 to 200 GHz in 1 GHz steps | `gamlay.post.sp` | s21_60g_db, s21_droop_db, s11_max_db, s22_max_db, k_min, mu_min |
+| noise | `xschem/noise_tb.sch` | `.noise` from 57 to 66 GHz, noiseless source and load | `gamlay.post.noise` | nf_max_db and its frequency |
+| dc | `xschem/dc_tb.sch` | operating point with the reference currents at codes 0, 1 and 15 | `gamlay.post.dc` | pdc_mw, ic1_ma to ic3_ma, npn_vce_max_v |
+
+The planted faults of the LNA are patches in `tests/faults/`, and `doc/benches.md` gives the benches, the
+figures at each corner, what each fault did and the checks of each post script against a second
+calculation.
+
+    make study-sweep      # the benches' sweeps against the LNA study's and finer ones, outside CI: doc/benches/sweep.md
+
 ## Repository
 
 | folder | holds |
 |---|---|
-| `gamlay/` | the Python package: records, drawing, xschem views, readback, bench post scripts, RF figures, cascade noise, the sizing choice, own extraction |
+| `gamlay/` | the Python package: records, drawing, xschem views, readback, RF figures, cascade noise, the sizing choice, own extraction |
+| `gamlay/post/` | the post scripts of the sign-off benches, one module a bench |
 | `gamlay/inductor/` | TopMetal2 coils and stubs: their shape, records, read-back, trace, partial-element solve, fit, model, coupling and report |
 | `models/` | `inductor.lib`, the coil model's subcircuit (`make update-models`), the solve's table (`make study-coils`) and the fitted coefficients (`make update-fit`) |
 | `xschem/` | the LNA's stage schematics and symbols, and testbenches |

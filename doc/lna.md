@@ -202,6 +202,9 @@ which names the mu row, is not caught by mu either. The bypass's loss shows in t
 A stage that oscillates inside the chain is not seen by the chain's two-port mu, so these two cases are
 reported as they are.
 
+Sign-off now plants these cases as patches on every run, stage 2's bypass among the three, and
+`doc/benches.md` gives what each of them caught.
+
 ## Floorplan sum
 
 The floorplan sum takes each coil's cell outline, which carries the keep-out that holds the coupling of

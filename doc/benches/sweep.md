@@ -1,4 +1,4 @@
-# The sweeps of the sp and noise benches, from make study-sweep on 90f95b0 with uncommitted changes
+# The sweeps of the sp and noise benches, from make study-sweep on ec0fe16
 
 The CI form sweeps 200 points from 1 to 200 GHz (sp) and 10 points from 57 to 66 GHz (noise), and the finer form 1991 and 91. The LNA study's column comes from its own bench, `studies/lna/bench.spice` and `noise.spice`.
 
