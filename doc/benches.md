@@ -38,8 +38,8 @@ stepping, and the supply current came out 72 uA low with stage 2's current 0.5% 
 
 ## Figures on the schematic
 
-These figures come from `signoff run signoff/rx60.toml` on ec0fe16, in the CI run under `taskset -c 0,1`.
-They equal those of `make study-lna` on 87587b0 in `doc/lna.md` to the last printed digit, except that the
+These figures come from `signoff run signoff/rx60.toml` in `.ci/run` on b9e7b07, on two cores
+(`taskset -c 0,1`) with an empty HOME. They equal those of `make study-lna` on 87587b0 in `doc/lna.md` to the last printed digit, except that the
 dc bench's power is taken from the node voltage of the supply.
 
 | figure | typical | slow_hot | fast_cold | row | limit |
@@ -88,6 +88,12 @@ least mu lies at 1 GHz, where it is set by stage 3's output resistor. Stage 2 th
 `s21_60g` at slow_hot (14.91 dB), which no entry names. While the LNA has no layout, signoff also finds
 the items s21_60g and mu_min failing without the fault, so it reports that these entries can catch nothing
 until the layout exists.
+
+## Time in CI
+
+In the same run on two cores, `.ci/run` took 1143 s in all: 91 s for the unit tests, and in
+`signoff run signoff/rx60.toml` 27 s for spec (the three benches at three corners and the 30 mismatch
+samples) and 14 s for the six faults, each planted in a copy of the project and rebuilt with `make lna`. The rest is the primitives' sign-off, whose faults take 658 s.
 
 ## Second calculations
 
