@@ -62,8 +62,8 @@ fast_cold, and S22 meets its stretch row with 0.4 dB to spare at slow_hot.
 The mismatch rows run 30 fixed-seed samples at typical. S21 at 60 GHz lies from 28.62 to 32.93 dB
 (sigma 1.15 dB) and the band's greatest NF from 3.02 to 3.17 dB, so `s21_60g_mc` and `nf_band_mc` are met
 on the schematic. The stage-1 current spreads by 9.84% sigma over mean against the 3% of the stretch row
-`bias_spread`, as the area mismatch of the kit's npn13G2 model predicts for a stage biased from a reference
-device of one emitter.
+`bias_spread`. Each stage is biased from a reference npn13G2 of one emitter, and the nmos sink of the bias
+step is not built; no hand calculation of this spread was made.
 
 ## Planted faults
 
