@@ -18,8 +18,7 @@ import tempfile
 from pathlib import Path
 
 from gamlay.inductor.model import Model, ModelError
-from gamlay.kit import KitError, pdk_root
-from gamlay.values import parse_number
+from gamlay.kit import KitError, parse_number, pdk_root
 
 DECK = "libs.tech/klayout/tech/lvs/sg13g2.lvs"
 

@@ -1,12 +1,15 @@
 """The one process kit gamlay draws for, and the layers and design rules of its own technology files.
 
-Layer numbers come from the kit's KLayout layer table and rule values from the rule file that the kit's
-DRC deck reads, both loaded once on first use. A name that either file lacks stops the drawing, so a kit
+Layer numbers come from the kit's KLayout layer table, rule values from the rule file that the kit's
+DRC deck reads, and device figures (sheet resistances, MIM capacitance) from its PCell library's techParams
+table, each loaded once on first use. A name that a file lacks stops the drawing, so a kit
 update can't leave a stale number here.
 """
 
 import json
+import math
 import os
+import re
 import shutil
 import sys
 import tempfile
@@ -21,6 +24,7 @@ DBU = 0.001
 
 LAYER_TABLE = "libs.tech/klayout/tech/sg13g2.lyp"
 RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+TECH_FILE = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 
 # our layer names, where a bare name is the kit's drawing purpose
 LAYER_NAMES = (
@@ -138,3 +142,46 @@ def pcell_library():
         if _library is None:
             raise KitError("the kit's PCell library SG13_dev did not load")
     return _library
+
+
+# figures of the PCell library's techParams table
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnumk]?)")
+
+def parse_number(text):
+    """A kit figure such as '1.5m', '0.006u' or 260 in SI units."""
+    if isinstance(text, bool):
+        raise KitError(f"{text!r} is not a number")
+    if isinstance(text, (int, float)):
+        value = float(text)
+    else:
+        match = NUMBER.fullmatch(str(text).strip())
+        if not match:
+            raise KitError(f"{text!r} is not a number with an optional f, p, n, u, m or k")
+        value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    if not math.isfinite(value):
+        raise KitError(f"{text!r} is not finite")
+    return value
+
+
+@cache
+def tech_params():
+    path = pdk_root() / TECH_FILE
+    try:
+        table = json.loads(path.read_text())["techParams"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: no techParams table ({error})") from None
+    if not isinstance(table, dict):
+        raise KitError(f"{path}: techParams is not a table")
+    return table
+
+
+def kit_figures(names):
+    table = tech_params()
+    figures = {}
+    for key, name in names.items():
+        if name not in table:
+            raise KitError(f"{pdk_root() / TECH_FILE} has no {name}")
+        figures[key] = parse_number(table[name])
+    return figures

@@ -1,6 +1,13 @@
-"""Standalone ngspice runs on the kit's models, for studies and tests outside signoff."""
+"""Standalone ngspice runs on the kit's models, for studies and tests outside signoff.
+
+A run fails on any message of ngspice that can mean a changed or unsolved circuit: an error, a warning, a
+value that ngspice changed, a parameter it ignored, a missing model, a singular matrix, a timestep too small
+or a value that is not a number. The messages that are known to be harmless are listed in HARMLESS, each
+with the reason it can't change a figure.
+"""
 
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -19,6 +26,49 @@ TEMPERATURES = {"typical": 27, "slow_hot": 85, "fast_cold": -40}
 
 class SimulationError(RuntimeError):
     pass
+
+
+# a line of ngspice's output that may report a fault
+SUSPECT = re.compile(r"warning|error|ignored|too small|singular|\bnan\b|abort|fail|can't find|could not|unknown", re.I)
+
+# the kinds that a fault is named by, first match wins
+KINDS = (
+    ("a value that ngspice changed", re.compile(r"too small, set to|reset to|set to default", re.I)),
+    ("a model parameter that ngspice ignored", re.compile(r"unrecognized parameter|ignored", re.I)),
+    ("a missing model", re.compile(r"can't find model|could not find a valid modelname|unknown model", re.I)),
+    ("a singular matrix", re.compile(r"singular matrix", re.I)),
+    ("a timestep too small", re.compile(r"timestep too small", re.I)),
+    ("a value that is not a number", re.compile(r"\bnan\b", re.I)),
+)
+
+HARMLESS = (
+    # In the first Newton steps of an operating point the VBIC self-heating node of npn13G2 can run away:
+    # from ngspice's own start at 85 C, and at every corner in the stage-1 and LNA study benches, which start
+    # by gmin stepping. The model's limiter catches the NaN, and the solve reaches the same point as a start that
+    # holds the thermal node (tests/test_ngspice.py, one npn13G2 at 85 C).
+    (re.compile(r"The temperature limiting function received NaN\."),
+     "the npn13G2 thermal node in an operating point's first Newton steps, caught by the model's limiter"),
+    # The kit's rppd card leaves r3_cmc's vmax at its default of 9.9e9 V, so the warning can only come from a
+    # Newton iterate with more than 9.9 GV on a body, never from a solved bias.
+    (re.compile(r"(OSDI\(debug\) \S+: )*WARNING: V\(i[12],c\) voltage is greater than specified by vmax"),
+     "an rppd body above r3_cmc's default vmax of 9.9e9 V, reached only by Newton iterates"),
+)
+
+
+def fault(output):
+    """(kind, line) of the first fault in output that no HARMLESS pattern covers, or None.
+
+    The kinds are tried in the order of KINDS, so a fault is named by its cause where ngspice reports both
+    the cause and what followed from it (a timestep too small before the NaN it left in the vectors).
+    """
+    lines = [line.strip() for line in output.splitlines()]
+    faults = [line for line in lines
+              if SUSPECT.search(line) and not any(pattern.fullmatch(line) for pattern, _ in HARMLESS)]
+    for kind, pattern in KINDS:
+        for line in faults:
+            if pattern.search(line):
+                return kind, line
+    return ("a warning or error", faults[0]) if faults else None
 
 
 def corners(limits, names=tuple(LIBRARIES)):
@@ -52,9 +102,15 @@ def run(deck, folder, corner="typical", temp=27, params=None):
     result = subprocess.run(
         ["ngspice", "-b", "deck.spice"], cwd=folder, env=environment, capture_output=True, text=True
     )
-    (folder / "deck.log").write_text(result.stdout + result.stderr)
-    # ngspice exits 0 after a failed measure or a vector that does not exist, so its messages decide
     output = result.stdout + result.stderr
-    if result.returncode != 0 or "Error" in output or "Warning from checkvalid" in output:
+    (folder / "deck.log").write_text(output)
+
+    # ngspice exits 0 after a failed measure, a vector that does not exist or a singular matrix, so its
+    # messages decide
+    found = fault(output)
+    if found:
+        kind, line = found
+        raise SimulationError(f"ngspice reported {kind} in {folder}: {line!r}; see deck.log")
+    if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} in {folder}; see deck.log")
     return result.stdout

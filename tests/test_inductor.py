@@ -10,7 +10,7 @@ from gamlay.geometry import layer
 from gamlay.guard_ring import GuardRing
 from gamlay.inductor import coupling as couplings
 from gamlay.inductor.coil import Inductor, Stub, inductor_symbol
-from gamlay.inductor.readback import coils
+from gamlay.readback.coil import coils
 from gamlay.inductor.shape import Coil, least_inner
 from gamlay.readback import ReadbackError
 from gamlay.record import RecordError
@@ -185,7 +185,7 @@ def test_the_read_back_spacing_is_the_least(side, tmp_path):
 
 
 def test_a_trace_that_turns_back_more_than_twice_has_no_centre_line():
-    from gamlay.inductor.readback import midline
+    from gamlay.readback.coil import midline
     with pytest.raises(ReadbackError, match="4 ends"):
         midline(db.Polygon(db.Box(0, 0, 10000, 2000)))
 

@@ -11,7 +11,7 @@ from gamlay.inductor import library, model
 from gamlay.inductor.coil import Stub
 from gamlay.inductor.model import MU0, Lead, Model, ModelError, current_sheet, wheeler
 from gamlay.inductor.neumann import Segment, path_inductance
-from gamlay.inductor.readback import coils
+from gamlay.readback.coil import coils
 from gamlay.inductor.stack import read_stack, stack
 from gamlay.kit import KitError, pcell_library, pdk_root
 from gamlay.ngspice import run

@@ -13,7 +13,8 @@ from gamlay.guard_ring import GuardRing, outer_margin, outline
 from gamlay.kit import DBU, rule
 from gamlay.mim import MimArray
 from gamlay.npn import NpnArray
-from gamlay.readback import ReadbackError, npn_devices
+from gamlay.readback import ReadbackError
+from gamlay.readback.npn import npn_devices
 from gamlay.resistor import ResistorString
 
 ROOT = Path(__file__).resolve().parent.parent

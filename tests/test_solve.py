@@ -8,7 +8,8 @@ import pytest
 from gamlay.build import write_gds
 from gamlay.cells import CELLS
 from gamlay.geometry import layer
-from gamlay.inductor import fit, partial, readback, solve, trace
+from gamlay.inductor import fit, partial, solve, trace
+from gamlay.readback import coil as readback
 from gamlay.readback import ReadbackError
 
 MU0 = 4e-7 * math.pi

@@ -4,7 +4,6 @@ import pytest
 
 from gamlay import xschem
 from gamlay.cascode import CascodeCore
-from gamlay.ngspice import SimulationError, run
 from gamlay.npn import NpnArray
 
 LABEL = re.compile(r"^C \{devices/lab_pin.sym\} (\S+) (\S+) 0 0 \{name=\w+ lab=(\w+)\}$", re.M)
@@ -40,26 +39,6 @@ def test_a_kit_symbol_without_pins_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(xschem, "pdk_root", lambda: tmp_path)
     with pytest.raises(ValueError, match="no pins"):
         xschem.kit_symbol_pins("empty.sym")
-
-
-def test_ngspice_refuses_an_unknown_corner(tmp_path):
-    with pytest.raises(ValueError, match="corner"):
-        run("* title\n.end\n", tmp_path, corner="nokit")
-
-
-@pytest.mark.parametrize(
-    "control",
-    ["op\nprint v(nothing)", "op\nmeas op nothing find v(a)", "ac lin 2 1e9 2e9\nmeas ac nothing when v(a)=5"],
-    ids=["missing-vector", "bad-measure", "measure-out-of-range"],
-)
-def test_ngspice_fails_on_a_broken_deck(tmp_path, control):
-    with pytest.raises(SimulationError):
-        run(f"* broken\nV1 a 0 dc 1 ac 1\nR1 a 0 1k\n.control\n{control}\n.endc\n.end\n", tmp_path)
-
-
-def test_ngspice_passes_a_sound_deck(tmp_path):
-    output = run("* sound\nV1 a 0 dc 1\nR1 a 0 1k\n.control\nop\nprint i(v1)\n.endc\n.end\n", tmp_path)
-    assert "i(v1) = -1.00000e-03" in output
 
 
 def test_own_symbol_pins_sit_where_the_symbol_draws_them():

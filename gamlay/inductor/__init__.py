@@ -1,1 +1,1 @@
-"""TopMetal2 inductors and shorted stubs: drawing, geometry read back from the GDS, and the analytic model."""
+"""TopMetal2 inductors and shorted stubs: drawing, trace, solve and the analytic model."""

@@ -23,7 +23,7 @@ from pathlib import Path
 from gamlay.build import write_gds
 from gamlay.cells import CELLS
 from gamlay.inductor import solve
-from gamlay.inductor.readback import traces
+from gamlay.readback.coil import traces
 
 ROOT = Path(__file__).resolve().parents[2]
 

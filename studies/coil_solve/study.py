@@ -21,7 +21,7 @@ from gamlay.build import write_gds
 from gamlay.cells import CELLS
 from gamlay.inductor import solve, trace
 from gamlay.inductor.coil import Inductor, Stub, least_diameter
-from gamlay.inductor.readback import traces
+from gamlay.readback.coil import traces
 
 ROOT = Path(__file__).resolve().parents[2]
 

@@ -26,12 +26,11 @@ from gamlay.cascode import CascodeCore
 from gamlay.cells import CELLS
 from gamlay.inductor import coupling as magnetic
 from gamlay.inductor.coil import Inductor, Stub, outline
-from gamlay.kit import DBU, KitError
+from gamlay.kit import DBU, KitError, parse_number
 from gamlay.mim import MimArray
 from gamlay.npn import NpnArray
 from gamlay.record import RecordError, is_number
 from gamlay.resistor import ResistorString
-from gamlay.values import parse_number
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "rx60.limits.toml"

@@ -1,4 +1,8 @@
 * one stage of the LNA alone between two 50 ohm ports, DC blocked at its input, its supply fed as in the LNA's bench
+* Each operating point starts by gmin stepping with every node held at zero first. From ngspice's own
+* start, the first Newton steps at 85 C can take the npn13G2 thermal nodes to NaN and meet singular matrices.
+.option noopiter
+.nodeset all=0
 .include inductor.lib
 .include lna.spice
 

@@ -1,4 +1,7 @@
 * cascode core between two 50 ohm ports: noise parameters, S-parameters and h21 over a list of bias points
+* The emitter starts one Vbe below the grounded base. From ngspice's own start of 0 V, 25 of the 216
+* runs met singular matrices at 85 C on their way to the operating point.
+.nodeset v(e)=-0.85
 .include core.spice
 .include points.spice
 

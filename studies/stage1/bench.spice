@@ -1,4 +1,8 @@
 * stage 1 between two 50 ohm ports, its supply fed through a package stand-in: bias, band noise and S-parameters
+* Each operating point starts by gmin stepping with every node held at zero first. From ngspice's own
+* start, the first Newton steps at 85 C can take the npn13G2 thermal nodes to NaN and meet singular matrices.
+.option noopiter
+.nodeset all=0
 .include inductor.lib
 .include stage.spice
 

@@ -342,6 +342,24 @@ def choose_resistors(runner, netlist):
 CHOSEN = (("XLe", "d"), ("XLin", "d"), ("XLc", "d"), ("XCout", "w"), ("XRd1", "w"), ("XRp", "l"), ("XRout", "l"))
 
 
+def judged_targets(results):
+    """(corner, figure, value, met) of each stage target at each corner, the gain targets at DESIGN only."""
+    rows = []
+    for corner, f in results.items():
+        error = f.collector / DESIGN_CURRENT - 1
+        checks = [
+            ("NF - NFmin", f"{f.excess_db:.2f} dB", f.excess_db <= EXCESS_MAX_DB),
+            ("S11", f"{f.s11_max[0]:.1f} dB", f.s11_max[0] <= S11_MAX_DB),
+            ("mu", f"{f.mu_min[0]:.3f}", f.mu_min[0] >= MU_MIN),
+            ("collector current", f"{error * 100:+.1f}%", abs(error) <= CURRENT_TOLERANCE),
+        ]
+        if corner == DESIGN:
+            checks += [("S21 peak", f"{f.peak[1]:.1f} dB", f.peak[1] >= PEAK_MIN_DB),
+                       ("S21 at 66 GHz", f"{f.s21_db[66e9]:.1f} dB", f.s21_db[66e9] >= EDGE_MIN_DB)]
+        rows += [(corner, name, value, met) for name, value, met in checks]
+    return rows
+
+
 # the hand value and the budget
 
 def unity_frequency(runner, netlist, figures):
@@ -396,11 +414,18 @@ def main(argv=None):
             sensitivity[(name, factor)] = runner.corners(variant)
     halved = runner.corners(with_emitters(drawn, 3))
 
+    match = [(emitter, path_inductance(drawn, "Le", emitter), entry, path_inductance(drawn, "Lin", entry), ohms)
+             for emitter, entry, ohms in match]
+    output = [(values, figures, edge_margin(figures)) for values, figures in output]
+    resistors = [(values, by_corner, cascade_worst(by_corner[DESIGN])) for values, by_corner in resistors]
+    choices = [(instance, key, value_of(drawn, instance, key), value_of(chosen, instance, key))
+               for instance, key in CHOSEN]
     summary.write(report, summary.Study(
-        drawn=drawn, chosen=chosen, match=match,
-        output=output, resistors=resistors, results=results, sensitivity=sensitivity, halved=halved, ft=ft,
+        match=match, output=output, resistors=resistors, results=results, sensitivity=sensitivity, halved=halved, ft=ft,
         le=path_inductance(drawn, "Le"), lin=path_inductance(drawn, "Lin"), budget=budget(results[DESIGN]),
-        by_resistance=by_resistance, resistance=resistance, runs=runner.count,
+        resistance=resistance, resistance_le=path_inductance(by_resistance, "Le"),
+        resistance_lin=path_inductance(by_resistance, "Lin"), choices=choices, targets=judged_targets(results),
+        design=DESIGN, design_current=DESIGN_CURRENT, points=POINTS, runs=runner.count,
     ))
     return 0
 

@@ -10,13 +10,10 @@ import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 
 from studies.nfmin_sizing.summary import run_name, table  # noqa: E402
-from studies.stage1 import study as s  # noqa: E402
 
 
 @dataclass
 class Study:
-    drawn: str
-    chosen: str
     match: list
     output: list
     resistors: list
@@ -27,8 +24,14 @@ class Study:
     le: float
     lin: float
     budget: list
-    by_resistance: str
     resistance: dict
+    resistance_le: float
+    resistance_lin: float
+    choices: list
+    targets: list
+    design: str
+    design_current: float
+    points: tuple
     runs: int
 
 
@@ -47,33 +50,28 @@ def footer(figure, run):
 # tables
 
 def choice_rows(study):
-    rows = []
-    for instance, key in s.CHOSEN:
-        drawn, chosen = s.value_of(study.drawn, instance, key), s.value_of(study.chosen, instance, key)
-        rows.append((instance, key, f"{drawn * 1e6:g} um", f"{chosen * 1e6:g} um", "yes" if drawn == chosen else "no"))
-    return rows
+    return [(instance, key, f"{drawn * 1e6:g} um", f"{chosen * 1e6:g} um", "yes" if drawn == chosen else "no")
+            for instance, key, drawn, chosen in study.choices]
 
 
 def match_rows(study):
-    return [(f"{emitter:g}", f"{s.path_inductance(study.drawn, 'Le', emitter) * 1e12:.1f}", f"{entry:.2f}",
-             f"{s.path_inductance(study.drawn, 'Lin', entry) * 1e12:.1f}", db(resistance, 1))
-            for emitter, entry, resistance in study.match]
+    return [(f"{emitter:g}", f"{le * 1e12:.1f}", f"{entry:.2f}", f"{lin * 1e12:.1f}", db(resistance, 1))
+            for emitter, le, entry, lin, resistance in study.match]
 
 
 def output_rows(study):
-    best = sorted(study.output, key=lambda item: -s.edge_margin(item[1]))[:8]
-    return [(f"{d:g}", f"{w:g}", db(f.peak[1], 1), ghz(f.peak[0]), db(f.s21_db[66e9], 1), db(s.edge_margin(f)))
-            for (d, w), f in best]
+    best = sorted(study.output, key=lambda item: -item[2])[:8]
+    return [(f"{d:g}", f"{w:g}", db(f.peak[1], 1), ghz(f.peak[0]), db(f.s21_db[66e9], 1), db(margin))
+            for (d, w), f, margin in best]
 
 
 def resistor_rows(study):
     rows = []
-    for (damping, shunt, output), by_corner in study.resistors:
+    for (damping, shunt, output), by_corner, lna_nf in study.resistors:
         least = min(by_corner.values(), key=lambda f: f.mu_min[0])
-        design = by_corner[s.DESIGN]
+        design = by_corner[study.design]
         rows.append((f"{damping:g}", f"{shunt:g}", f"{output:g}", f"{least.mu_min[0]:.3f}", least.corner,
-                     ghz(least.mu_min[1]), db(design.s21_db[60e9]), db(design.nf_max[0]),
-                     db(s.cascade_worst(design))))
+                     ghz(least.mu_min[1]), db(design.s21_db[60e9]), db(design.nf_max[0]), db(lna_nf)))
     return rows
 
 
@@ -81,36 +79,24 @@ def s11_db(figures, frequency):
     return 20 * np.log10(abs(figures.s11[figures.frequencies.index(frequency)]))
 
 
-def corner_rows(results):
+def corner_rows(results, study):
     rows = []
+    points = study.points
     for corner, f in results.items():
-        error = f.collector / s.DESIGN_CURRENT - 1
+        error = f.collector / study.design_current - 1
         rows.append((
-            corner, " / ".join(db(f.nf_db[f.frequencies.index(p)]) for p in s.POINTS),
-            " / ".join(db(f.nfmin_db[f.frequencies.index(p)]) for p in s.POINTS), db(f.excess_db),
-            " / ".join(db(s11_db(f, p), 1) for p in s.POINTS), f"{db(f.s11_max[0], 1)} at {ghz(f.s11_max[1])}",
-            " / ".join(db(f.s21_db[p], 1) for p in s.POINTS),
+            corner, " / ".join(db(f.nf_db[f.frequencies.index(p)]) for p in points),
+            " / ".join(db(f.nfmin_db[f.frequencies.index(p)]) for p in points), db(f.excess_db),
+            " / ".join(db(s11_db(f, p), 1) for p in points), f"{db(f.s11_max[0], 1)} at {ghz(f.s11_max[1])}",
+            " / ".join(db(f.s21_db[p], 1) for p in points),
             f"{db(f.peak[1], 1)} at {ghz(f.peak[0])}", f"{f.k_min[0]:.2f}", f"{f.mu_min[0]:.3f} at {ghz(f.mu_min[1])}",
             f"{f.collector * 1e3:.3f} ({error * 100:+.1f}%)", f"{f.supply * 1e3:.2f}",
         ))
     return rows
 
 
-def target_rows(results):
-    rows = []
-    for corner, f in results.items():
-        error = f.collector / s.DESIGN_CURRENT - 1
-        checks = [
-            ("NF - NFmin", f"{db(f.excess_db)} dB", f.excess_db <= s.EXCESS_MAX_DB),
-            ("S11", f"{db(f.s11_max[0], 1)} dB", f.s11_max[0] <= s.S11_MAX_DB),
-            ("mu", f"{f.mu_min[0]:.3f}", f.mu_min[0] >= s.MU_MIN),
-            ("collector current", f"{error * 100:+.1f}%", abs(error) <= s.CURRENT_TOLERANCE),
-        ]
-        if corner == s.DESIGN:
-            checks += [("S21 peak", f"{db(f.peak[1], 1)} dB", f.peak[1] >= s.PEAK_MIN_DB),
-                       ("S21 at 66 GHz", f"{db(f.s21_db[66e9], 1)} dB", f.s21_db[66e9] >= s.EDGE_MIN_DB)]
-        rows += [(corner, name, value, "met" if met else "missed") for name, value, met in checks]
-    return rows
+def target_rows(study):
+    return [(corner, name, value, "met" if met else "missed") for corner, name, value, met in study.targets]
 
 
 def sensitivity_rows(study):
@@ -141,16 +127,17 @@ def budget_rows(study):
 
 # plots
 
-def smith_plot(path, results, run):
+def smith_plot(path, study, run):
+    results = study.results
     figure, axes = plt.subplots(figsize=(5.2, 5.2))
     skrf.plotting.smith(ax=axes, draw_labels=True)
     for (corner, f), colour in zip(results.items(), ("C0", "C1", "C2")):
         s11 = np.array(f.s11)
         axes.plot(s11.real, s11.imag, color=colour, label=f"S11, {corner}")
-        for frequency, marker in zip(s.POINTS, ("o", "s", "^")):
+        for frequency, marker in zip(study.points, ("o", "s", "^")):
             gamma = f.gamma_opt[f.frequencies.index(frequency)]
             axes.plot(gamma.real, gamma.imag, marker, color=colour, fillstyle="none",
-                      label=f"Gamma_opt at {ghz(frequency)} GHz" if corner == s.DESIGN else None)
+                      label=f"Gamma_opt at {ghz(frequency)} GHz" if corner == study.design else None)
     axes.legend(fontsize=6, loc="lower left")
     axes.set_title("S11 from 57 to 66 GHz, and Gamma_opt", fontsize=9)
     footer(figure, run)
@@ -176,10 +163,10 @@ def noise_plot(path, results, run):
 
 def write(report, study):
     run = run_name()
-    smith_plot(report / "smith.png", study.results, run)
+    smith_plot(report / "smith.png", study, run)
     noise_plot(report / "noise.png", study.results, run)
     hand = 2 * np.pi * study.ft * study.le
-    design = study.results[s.DESIGN]
+    design = study.results[study.design]
     parts = [
         "# Stage-1 study: tables",
         f"Generated by `make study-stage1` (studies/stage1) on commit {run}, from {study.runs} ngspice runs. "
@@ -192,9 +179,9 @@ def write(report, study):
         table(("corner", "NF at 57 / 60 / 66 GHz (dB)", "NFmin (dB)", "NF - NFmin, greatest (dB)",
                "S11 at 57 / 60 / 66 GHz (dB)", "S11, greatest (dB at GHz)", "S21 at 57 / 60 / 66 GHz (dB)",
                "S21 peak (dB at GHz)", "K",
-               "mu (at GHz)", "collector current (mA)", "supply current (mA)"), corner_rows(study.results)),
+               "mu (at GHz)", "collector current (mA)", "supply current (mA)"), corner_rows(study.results, study)),
         "## Targets",
-        table(("corner", "figure", "value", "target"), target_rows(study.results)),
+        table(("corner", "figure", "value", "target"), target_rows(study)),
         "## The input match at slow_hot",
         f"Le of coil and leads {study.le * 1e12:.1f} pH and Lin {study.lin * 1e12:.1f} pH as drawn. "
         f"fT of the core at {design.collector * 1e3:.3f} mA is {study.ft / 1e9:.1f} GHz, so omega_T Le is "
@@ -202,12 +189,12 @@ def write(report, study):
         "For each emitter coil, the input coil that tunes out Im(Zin) at 60 GHz, and Re(Zin) there.",
         table(("Le inner diameter (um)", "Le with leads (pH)", "Lin inner diameter (um)", "Lin with leads (pH)",
                "Re(Zin) (ohm)"), match_rows(study)),
-        f"The match by Re(Zin) alone takes Le of {s.path_inductance(study.by_resistance, 'Le') * 1e12:.1f} pH and "
-        f"Lin of {s.path_inductance(study.by_resistance, 'Lin') * 1e12:.1f} pH, with the rest as drawn:",
+        f"The match by Re(Zin) alone takes Le of {study.resistance_le * 1e12:.1f} pH and "
+        f"Lin of {study.resistance_lin * 1e12:.1f} pH, with the rest as drawn:",
         table(("corner", "NF at 57 / 60 / 66 GHz (dB)", "NFmin (dB)", "NF - NFmin, greatest (dB)",
                "S11 at 57 / 60 / 66 GHz (dB)", "S11, greatest (dB at GHz)", "S21 at 57 / 60 / 66 GHz (dB)",
                "S21 peak (dB at GHz)", "K",
-               "mu (at GHz)", "collector current (mA)", "supply current (mA)"), corner_rows(study.resistance)),
+               "mu (at GHz)", "collector current (mA)", "supply current (mA)"), corner_rows(study.resistance, study)),
         "## The output at slow_hot, best eight",
         table(("feed coil inner diameter (um)", "cmim side (um)", "S21 peak (dB)", "at (GHz)", "S21 at 66 GHz (dB)",
                "margin (dB)"), output_rows(study)),

@@ -1,13 +1,13 @@
-"""Drawn devices read back out of a GDS: the layout access that every readback shares, and the bipolar devices."""
+"""Bipolar devices read back out of a GDS: one device for each TRANS marker that holds emitters."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from gamlay.geometry import layer
 from gamlay.kit import DBU
 from gamlay.npn import VARIANTS
+from gamlay.readback import ReadbackError, load, top_cell
 
 
 @dataclass(frozen=True)
@@ -17,34 +17,6 @@ class DrawnNpn:
     emitter_length: float
     emitter_width: float
     box: tuple
-
-
-class ReadbackError(ValueError):
-    pass
-
-
-def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ReadbackError(f"{path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ReadbackError(f"{path} is not a readable layout: {error}") from None
-    return layout
-
-
-def top_cell(layout, cell=None):
-    if cell is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise ReadbackError(f"the layout has {len(tops)} top cells, name the one to read")
-        return tops[0]
-    found = layout.cell(cell)
-    if found is None:
-        raise ReadbackError(f"the layout has no cell {cell}")
-    return found
 
 
 def npn_devices(path, cell=None):

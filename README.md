@@ -70,6 +70,16 @@ MSG, h21 and fT) that the studies read from S-parameters, and the band figures o
 at a frequency and its peak, the worst S11, S22 and NF over a band, the least K and mu), which it reads
 with scikit-rf from the Touchstone files that ngspice's `wrs2p` writes.
 
+Studies and tests run ngspice through `gamlay.ngspice.run`, one thread and one folder a run, with the
+kit's corner libraries. A run fails on any error or warning of ngspice: a value that ngspice changed (a
+0 ohm resistor becomes 1e-12 ohm), a model parameter it ignored, a missing model, a singular matrix, a
+timestep too small or a printed NaN. The two messages that are known to be harmless are listed in
+`HARMLESS` with their reasons: the npn13G2 thermal node's NaN in the first Newton steps of an operating
+point, and the rppd warning of r3_cmc's default vmax of 9.9e9 V, which only a Newton iterate reaches.
+The stage-1 and LNA study benches start each operating point by gmin stepping from nodes held at zero,
+and the sizing study's bench starts its emitter one Vbe below the base, because from ngspice's own start
+some of their runs at 85 C met singular matrices on the way to the operating point.
+
     make study-nfmin      # the sizing study, outside CI: tables and plots into doc/nfmin_sizing/
 
 The sizing study sweeps the cascode core's emitter count and current on its schematic and on its
@@ -121,9 +131,10 @@ calculation.
 
 | folder | holds |
 |---|---|
-| `gamlay/` | the Python package: records, drawing, xschem views, readback, RF figures, cascade noise, the sizing choice, own extraction |
+| `gamlay/` | the Python package: records, drawing, xschem views, RF figures, cascade noise, the sizing choice, own extraction |
+| `gamlay/readback/` | drawn devices read back out of a GDS, one module a kind (npn, resistor, mim, coil) and the net tracing they share |
 | `gamlay/post/` | the post scripts of the sign-off benches, one module a bench |
-| `gamlay/inductor/` | TopMetal2 coils and stubs: their shape, records, read-back, trace, partial-element solve, fit, model, coupling and report |
+| `gamlay/inductor/` | TopMetal2 coils and stubs: their shape, records, trace, partial-element solve, fit, model, coupling and report |
 | `models/` | `inductor.lib`, the coil model's subcircuit (`make update-models`), the solve's table (`make study-coils`) and the fitted coefficients (`make update-fit`) |
 | `xschem/` | the LNA's stage schematics and symbols, and testbenches |
 | `benches/` | ngspice decks netlisted from the testbenches (`make update-benches` renews them) |

@@ -22,7 +22,7 @@ marker as in the kit's own inductor, which puts the deck's substrate terminal on
 marker's edge. NoRCX covers the marker, and the no-fill markers of every layer cover the coil and as much
 of the keep-out as fits in 390 um, since GFil.i allows a no-fill marker of at most 400 um on a side.
 
-The deck measures a coil this way, and `gamlay.inductor.readback` reads a GDS the same way:
+The deck measures a coil this way, and `gamlay.readback.coil` reads a GDS the same way:
 
 | figure | measured as |
 |---|---|
@@ -91,7 +91,7 @@ The kit has no inductor model, and the analytic expressions that a coil is usual
 TopMetal2's thick, one-turn coils at 60 GHz. So gamlay solves the drawn coil itself, in the manner of
 FastHenry, and fits the model's closed forms to that solve.
 
-`gamlay.inductor.readback.traces` reads a coil back out of the GDS as the deck does (w, s, d and nr_r),
+`gamlay.readback.coil.traces` reads a coil back out of the GDS as the deck does (w, s, d and nr_r),
 and `gamlay.inductor.trace` rebuilds its trace with the drawing's own geometry as straight pieces: the
 TopMetal2 bands, mitred at every bend, the pin stubs and the end gap, the 45 degree TopMetal2 path of
 each crossing and its TopMetal1 underpass. The read-back refuses the coil unless those pieces, with the

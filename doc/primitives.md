@@ -215,8 +215,9 @@ changed on purpose, `make update-digests` writes it again.
 
 ## Values from the geometry
 
-`gamlay.values` reads a drawn resistor string or MIM array back out of its GDS and gives its value, so a
-later block can budget with what was drawn rather than what was asked for. It flattens the cell, takes
+`gamlay.readback.resistor` and `gamlay.readback.mim` read a drawn resistor string or MIM array back out of
+its GDS and give its value, so a later block can budget with what was drawn rather than what was asked
+for. `gamlay.values` prints those values beside ngspice runs of the schematic netlists. It flattens the cell, takes
 every PolyRes body as a segment (rsil under RES, rppd under SalBlock and pSD) and every MIM shape as a
 unit, and traces the nets of their terminals through the drawn layers with KLayout's net extraction. Each
 segment is the kit's sheet resistance over its drawn squares plus the end resistance of its two heads,
