@@ -18,7 +18,7 @@ XSCHEM := mkdir -p $(HOME)/.xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/x
 XSCHEM_TCL := set undo_type memory
 
 .PHONY: all prims stages lna benches models update-benches update-models update-digests signoff test clean study-nfmin study-stage1 \
-	study-coils bench-coils update-fit study-lna study-sweep
+	study-coils bench-coils update-fit study-lna study-sweep study-coil-grid
 .DELETE_ON_ERROR:
 
 all: prims stages benches
@@ -134,6 +134,10 @@ study-coils: $(VENV)/installed
 # the solve's refinement and its greatest coil, on one core: times and memory into doc/inductors/
 bench-coils: $(VENV)/installed
 	$(SOLVE_ENV) $(PYTHON) -m studies.coil_solve.benchmark build/study/coil_bench doc/inductors/benchmark.md
+
+# coils and stubs of odd grid steps, each judged by signoff's DRC alone, outside CI: doc/inductors/odd_grid.md
+study-coil-grid: $(VENV)/installed
+	$(PYTHON) -m studies.coil_grid.study build/study/coil_grid doc/inductors/odd_grid.md --jobs $(STUDY_JOBS)
 
 signoff: all
 	@failed=0; for config in $(CONFIGS); do \

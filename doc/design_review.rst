@@ -10,9 +10,10 @@ reading are not entered here yet.
 Second reading
 --------------
 
-Every case below was checked against the architecture by the hand calculation or the run it names, and
-each one held. The inductor model, which carries cases 1 and 4, is built, and the other parts are
-not yet.
+Cases 1 and 4 were checked by the test and the run that they name, and each one held. The inductor
+model, which carries them, is built. Cases 2 and 3 rest on the hand calculations in their own text, and
+no run checks them yet, because the parts that carry them (the LNA's own extraction and the LDO) are not
+built.
 
 .. list-table::
    :header-rows: 1

@@ -1,13 +1,4 @@
-"""The project's own extracted netlist of a cell that holds inductors, which Magic can't extract.
-
-The kit's KLayout LVS deck extracts the devices and their nets from the GDS. Each inductor it finds becomes
-an instance of gamlay's coil model with its inner shunt network switched off (shunt=0), and that network,
-computed from the same w, s, d and nr_r, is written at each end as elements of its own: the oxide capacitor
-to a node under the end, and the substrate's resistor and capacitor from there to the coil's substrate
-terminal. The network is then counted once, and its capacitors count as the cell's wiring. Nets take the
-schematic's port names, and the ports its order. `python3 -m gamlay.extract GDS CELL SCHEMATIC OUT` writes
-one netlist.
-"""
+"""Our own extracted netlist of a cell that holds coils, which Magic can't extract (doc/inductors.md)."""
 
 import argparse
 import os

@@ -1,7 +1,13 @@
 """Studies run outside CI, each with its bench and the code that writes its report."""
 
 import argparse
+import subprocess
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# every file that a study reads or builds its netlists from
+INPUTS = ("gamlay", "studies", "xschem", "models", "signoff", "benches", "Makefile")
 
 
 def arguments(prog, argv):
@@ -15,3 +21,12 @@ def arguments(prog, argv):
     build.mkdir(parents=True, exist_ok=True)
     report.mkdir(parents=True, exist_ok=True)
     return build, report, args.jobs
+
+
+def run_name(root=ROOT):
+    """The commit that the study ran on, marked when a study's input differed from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=root, capture_output=True, text=True)
+    if commit.returncode != 0 or status.returncode != 0:
+        raise SystemExit("git can't name the commit that the study runs on")
+    return commit.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")

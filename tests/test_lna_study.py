@@ -1,3 +1,7 @@
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy
 import pytest
 import skrf
@@ -144,3 +148,109 @@ def test_the_mu_row_means_mu_above_1():
     assert study.row_passes(1.0001, 1, None, "mu_min")
     assert not study.row_passes(1.0, 1, None, "mu_min")
     assert study.row_passes(15.0, 15, None, "s21_60g")
+
+
+# judging the binding rows
+
+ROWS = ("s21_60g", "s21_flat", "nf_band", "s11_band", "mu_min")
+STEP = 0.01
+
+# a corner that meets every binding row and every target
+PASSING = {"s21_60g_db": 18.5, "s21_droop_db": 1.5, "nf_max_db": 4.0, "s11_max_db": -14.0, "mu_min": (1.2, 60e9),
+           "pdc_mw": 13.0}
+
+
+def figures(**values):
+    if "mu_min" in values:
+        values["mu_min"] = (values["mu_min"], 120e9)
+    return SimpleNamespace(**{**PASSING, **values})
+
+
+def edges(row, low, high):
+    """(just inside, just past) a row's limit, in its own direction."""
+    if row == "mu_min":
+        return low + STEP, low
+    if low is not None:
+        return low, low - STEP
+    return high, high + STEP
+
+
+def test_the_binding_rows_are_read_from_the_limits_file():
+    assert [row for row, _, _, _ in study.binding_rows()] == list(ROWS)
+
+
+@pytest.mark.parametrize("edit", [
+    ('name = "nf_band"\n', 'name = "nf_band_old"\n'),
+    ('name = "mu_min"\n', 'name = "s21_60g"\n'),
+], ids=["nf_band missing", "mu_min replaced by a second s21_60g"])
+def test_a_limits_file_without_a_binding_row_is_refused(edit, tmp_path, monkeypatch):
+    text = study.LIMITS.read_text()
+    assert text.count(edit[0]) == 1
+    limits = tmp_path / "rx60.limits.toml"
+    limits.write_text(text.replace(*edit))
+    monkeypatch.setattr(study, "LIMITS", limits)
+    with pytest.raises(study.StudyError, match="each of the rows"):
+        study.binding_rows()
+
+
+@pytest.mark.parametrize("row", ROWS)
+def test_a_row_fails_just_past_its_limit_and_passes_just_inside(row):
+    rows = study.binding_rows()
+    _, name, low, high = next(entry for entry in rows if entry[0] == row)
+    inside, past = edges(row, low, high)
+    assert study.failed_rows(figures(**{name: inside}), rows) == []
+    assert study.failed_rows(figures(**{name: past}), rows) == [row]
+
+
+PLANTED = {
+    "stage 1 emitters halved": (figures(s21_60g_db=14.0), ["s21_60g"]),
+    "stage 2 CB bypass removed": (figures(s21_droop_db=4.0, mu_min=0.9), ["s21_flat", "mu_min"]),
+}
+
+
+@pytest.mark.parametrize("order", [list(PLANTED), list(PLANTED)[::-1]])
+def test_each_planted_case_fails_its_own_rows_in_both_orders(order):
+    rows = study.binding_rows()
+    failed = {case: study.failed_rows(PLANTED[case][0], rows) for case in order}
+    assert failed == {case: expected for case, (_, expected) in PLANTED.items()}
+
+
+@pytest.mark.parametrize("met, missed", [("typical", "fast_cold"), ("fast_cold", "typical")])
+def test_each_corner_is_judged_on_its_own_figure_in_both_orders(met, missed):
+    results = {met: figures(nf_max_db=6.0), missed: figures(nf_max_db=7.0), "slow_hot": figures()}
+    shifted = {factor: figures() for factor in study.SHIFTS}
+    judged = {corner: (value, passed) for name, corner, value, _, _, passed in study.judged_targets(results, shifted)
+              if name == "nf_max_db" and corner != "slow_hot"}
+    assert judged == {met: (6.0, True), missed: (7.0, False)}
+
+
+# reading a run's folder
+
+RUN = Path(__file__).resolve().parent / "cases" / "lna_run"
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    return shutil.copytree(RUN, tmp_path / "run")
+
+
+def test_a_well_formed_run_folder_is_read(run_folder):
+    result = study.read_chain(run_folder, "slow_hot", 1.71, 85)
+    assert result.currents == (3.012e-3, 1.497e-3, 2.405e-3)
+    assert result.supply == 8.118e-3
+    assert result.pdc_mw == pytest.approx(8.118e-3 * 1.71 * 1e3)
+    assert result.s21_60g_db == pytest.approx(20.0)
+    assert result.peak == (60e9, pytest.approx(20.0))
+
+
+@pytest.mark.parametrize("bias", [
+    "3.012e-03 first 2.405e-03 8.118e-03\n", "3.012e-03 nan 2.405e-03 8.118e-03\n", "3.012e-03 1.497e-03 2.405e-03\n",
+    None,
+], ids=["word", "nan", "three values", "missing"])
+def test_a_garbled_short_or_missing_bias_file_is_refused(run_folder, bias):
+    if bias is None:
+        (run_folder / "bias.txt").unlink()
+    else:
+        (run_folder / "bias.txt").write_text(bias)
+    with pytest.raises((study.StudyError, ValueError, OSError), match="bias.txt"):
+        study.read_chain(run_folder, "slow_hot", 1.71, 85)

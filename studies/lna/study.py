@@ -1,14 +1,4 @@
-"""The LNA study: the stagger-tuned three-stage LNA of xschem/lna.sch at the three corners, its stages in
-their places, the cascade noise budget against the whole chain, the peaks moved by 5%, the planted cases
-and the floorplan sum.
-
-Each figure comes from ngspice runs of the netlisted LNA or of one of its stages alone, every run in a
-folder of its own with one thread. The chain's figures come from bench.spice (S-parameters) and
-noise.spice (.noise with noiseless source and load resistors). Each stage alone is run by stage.spice,
-and gamlay.chain places it in the chain from the S-parameters of the others.
-
-    python3 -m studies.lna.study BUILD REPORT [--jobs N]
-"""
+"""The LNA study: the stagger-tuned LNA of xschem/lna.sch, each stage in its place, at the three corners."""
 
 import sys
 import tomllib
@@ -19,7 +9,7 @@ from pathlib import Path
 from gamlay import chain, ngspice, rf
 from gamlay.noise import cascade_nf_db
 from gamlay.inductor.model import Lead, Model
-from studies import arguments
+from studies import arguments, run_name
 from studies.lna import floorplan
 from studies.netlist import value_of, with_line, with_values, without
 
@@ -116,8 +106,8 @@ def binding_rows():
     for spec in specs:
         if spec["name"] in names:
             rows.append((spec["name"], names[spec["name"]], spec.get("min"), spec.get("max")))
-    if len(rows) != len(names):
-        raise StudyError(f"{LIMITS} lacks some of the rows {', '.join(names)}")
+    if sorted(row for row, _, _, _ in rows) != sorted(names):
+        raise StudyError(f"{LIMITS} must hold each of the rows {', '.join(names)} once")
     return rows
 
 
@@ -192,7 +182,7 @@ def read_chain(folder, corner, vdd, temp):
     bias = (folder / "bias.txt").read_text().split()
     if len(bias) != 4:
         raise StudyError(f"{folder}/bias.txt holds {bias!r}, not three collector currents and the supply's")
-    *currents, supply = (float(value) for value in bias)
+    *currents, supply = rf.finite_numbers(" ".join(bias), 4, f"{folder}/bias.txt")
     rows = rf.read_wrdata((folder / "band.txt").read_text(), 4, complex_values=True)
     band = rf.read_network(folder / "band.s2p")
     wide = rf.read_network(folder / "wide.s2p")
@@ -385,7 +375,6 @@ def cases(netlist):
 def main(argv=None):
     # the plotting packages are installed for the studies only, so the unit tests of this module go without them
     from studies.lna import summary
-    from studies.nfmin_sizing.summary import run_name
 
     build, report, jobs = arguments("python3 -m studies.lna.study", argv)
     runner = Runner(build, jobs)

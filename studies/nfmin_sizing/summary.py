@@ -3,8 +3,6 @@
 import dataclasses
 import math
 import statistics
-import subprocess
-from pathlib import Path
 
 import matplotlib
 
@@ -12,22 +10,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from gamlay import sizing  # noqa: E402
+from studies import run_name  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 PLOTTED = (2, 4, 6, 8, 10)
 STYLE = {"slow_hot": "-", "typical": "--", "fast_cold": ":"}
 CORNERS = tuple(STYLE)
 GAIN_STAGES = {"stage 2": 1.5e-3, "stage 3": 3e-3}
-
-
-def run_name():
-    """The commit that the study ran on, marked when the work tree differed from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain", "--", "gamlay", "studies"], cwd=ROOT,
-                            capture_output=True, text=True)
-    if commit.returncode != 0 or status.returncode != 0:
-        raise SystemExit("git can't name the commit that the study runs on")
-    return commit.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
 def select(points, view="extracted", corner="slow_hot", nx=None):

@@ -9,7 +9,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 import skrf  # noqa: E402
 
-from studies.nfmin_sizing.summary import run_name, table  # noqa: E402
+from studies import run_name  # noqa: E402
+from studies.nfmin_sizing.summary import table  # noqa: E402
 
 
 @dataclass

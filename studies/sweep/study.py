@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 from gamlay import rf
 from gamlay.post import noise, sp
-from studies import arguments
+from studies import arguments, run_name
 from studies.bench import run_bench
 from studies.lna import study as lna
 
@@ -58,7 +58,6 @@ def markdown(rows, commit):
 
 
 def main(argv=None):
-    from studies.nfmin_sizing.summary import run_name
 
     build, report, jobs = arguments("python3 -m studies.sweep.study", argv)
     with ProcessPoolExecutor(jobs) as pool:

@@ -42,9 +42,10 @@ sign-off check and then `signoff/pending`.
 Two cells are abutted by placing their outlines (the ring's outer edge, drawn on prBoundary) edge to
 edge, and their rings then merge. An inductor's ring lies at its keep-out and is open in its top side, so
 that it is no shorted turn around the coil. `prims_abut` holds every ordered pair of these cells but the
-coils abutted both ways, and the edge cells draw every record's fields at their least and greatest values, so that sign-off judges
-each record's whole range. `gamlay/cells.py` is the one list of cells, and `doc/primitives.md` describes
-the records' ranges, how the cells are drawn and what sign-off found.
+coils abutted both ways. The edge cells draw each record's fields at their least and greatest values and
+between, so sign-off judges the ends and the middle of each field's range, not every size inside it.
+`gamlay/cells.py` is the one list of cells, and `doc/primitives.md` describes the records' ranges, how
+the cells are drawn and what sign-off found.
 
     make update-digests   # after a drawing is changed on purpose: writes tests/cases/drawings.digest again
 
@@ -58,6 +59,7 @@ network is written beside it. `doc/inductors.md` describes the coils, the solve,
 
     make study-coils      # the solve of every check geometry, outside CI: models/coil_solve.csv
     make bench-coils      # the solve's refinement check and its greatest coil on one core: doc/inductors/
+    make study-coil-grid  # signoff's DRC of coils and stubs of odd grid steps, outside CI: doc/inductors/odd_grid.md
 
 The noise figure of a chain of mismatched stages comes from `gamlay.noise.cascade_nf_db`, and
 `doc/cascade_noise.md` shows it on the per-stage table of the 22 nm paper.

@@ -42,18 +42,20 @@ inductor_turns3_odd (w 2.82, s 4.855, three turns), the two coils that showed it
 `tests/test_inductor.py` holds every vertex of five such sizes to the grid. The deck then reads exactly
 w, s, d and nr_r on every signed-off cell.
 
-A scratch run on 2057311 judged 41 more records of odd grid steps with `signoff run --only drc`. They were
-36 coils (w of 2.005, 3.335, 7.775 and 11.995 um, s of 2.005, 3.055, 4.855 and 5.995 um, one to three
-turns, each at its least inner diameter, 13.37 um above it and up to 97.13 um above it, with ring widths
-from 0.335 to 1.995 um) and five stubs (w 2.005 to 11.995 um, 80.03 to 699.99 um long, both ground
-returns). Every cell passed. The same cells drawn by d5201a7 failed in all 36 coils, on
-topmetal2_drw_Offgrid and topmetal2_pin_Offgrid, while the stubs, whose gap is always 2 um, passed. The
-sweep was judged by DRC only, and LVS and pex judge the edge cells.
+`make study-coil-grid` draws 41 more records of odd grid steps and judges them by `signoff run --only
+drc`. They are 36 coils (w of 2.005, 3.335, 7.775 and 11.995 um, s of 2.005, 3.055, 4.855 and 5.995 um,
+one to three turns, each at its least inner diameter, 13.37 um above it and 97.13 um above it up to
+200 um, with ring widths from 0.335 to 1.995 um) and five stubs (w 2.005 to 11.995 um, 80.03 to 699.99 um
+long, both ground returns). `doc/inductors/odd_grid.md` gives each record and its result in the run that
+it names, and every cell passed there. The same study run with the drawing of d5201a7 (the study's files
+copied onto that commit) failed all 36 coils on topmetal2_drw_Offgrid and topmetal2_pin_Offgrid, while
+the stubs, whose gap is always 2 um, passed. The study judges DRC only, and LVS and pex judge the edge
+cells.
 
 The keep-out is 0.3 of the outer diameter, at least 10 um, on the left, top and right sides. There a
 p-tap guard ring gives the substrate its port SUB and the cell its outline. The ring is open in the
 middle of its top side (2 um), because a closed ring at the keep-out is a shorted turn. Closed, it would
-take 0.2 to 3.9% off L and add 1.3 to 79% to R at 60 GHz on the signed-off cells (see below). A cell
+take L off and add R at 60 GHz on every signed-off cell, as the table of the closed ring below gives. A cell
 abutted on the top side bridges that opening with its own ring, so no ringed cell may sit against a coil
 cell's top. Under the pins the ring passes 1 um below the stubs, where the leads leave the cell over it.
 
@@ -157,8 +159,9 @@ edge of the track (its unbounded optimum, 0.502, moves no worst figure by more t
 coefficients are a1 = 1.0032, a2 = -0.5019, a3 = -1.9254 and a4 = 0.4226, fitted by least squares on the
 relative error over the signed-off cells and the fit grid. The least cells, inductor_min and stub_min (w
 2 um, d 10.49 um), have flats of about 5 um, as long as w + t, where the bar formula is 6% off. The solve
-takes their pieces' self terms from the filament sum, and the closed form holds them within 1.84% at 60
-GHz and the model within 2.2% from 1 to 200 GHz, inside the 3% that holds for every cell. Modified
+takes their pieces' self terms from the filament sum, and both the closed form at 60 GHz and the model
+from 1 to 200 GHz hold them inside the 3% that holds for every cell (the worst figures are in the tables
+below). Modified
 Wheeler (2.25 mu0 n^2 davg / (1 + 3.55 fill)) stays as a cross-check and reads 12 to 87% above the solve
 on the signed-off cells, most on small coils of wide track.
 
@@ -269,10 +272,10 @@ The coupling of two coils is the partial-element mutual inductance of their trac
 filaments across and two through each piece, divided by the geometric mean of their model inductances at
 60 GHz. Those are below the DC values, so the factor errs high. Keep-out 0.3 of the outer diameter, at
 least 10 um. With it every pair of signed-off coil cells abutted side by side or stacked, in both orders,
-couples by at most 1.88% (ind_40ph under ind_250ph), under the 2% that the plan asks for. A coil cell may
-therefore sit against another on any side but its top, and the floorplan counts its outline as its area.
-These figures are from `python3 -m gamlay.inductor.report` on 2057311, and `tests/test_inductor.py` holds
-every pair under 2%.
+couples by at most 1.88% (ind_40ph under ind_250ph), under the coupling target of the LNA (`doc/lna.md`,
+Targets). A coil cell may therefore sit against another on any side but its top, and the floorplan counts
+its outline as its area. These figures are from `python3 -m gamlay.inductor.report` on 2057311, and
+`tests/test_inductor.py` holds every pair under the target.
 
 | cell | greatest coupling | with | placed |
 |---|---|---|---|

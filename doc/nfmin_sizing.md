@@ -12,13 +12,13 @@ from `make study-nfmin` on commit 407a277, whose tables are in `doc/nfmin_sizing
 | stage | Nx | current | rule | figures at slow_hot, extracted |
 |---|---|---|---|---|
 | 1 | 6 | 3.0 mA | least current whose matched NF over the band is within 0.1 dB of the least, with the bare core's maximum gain at 60 GHz at least 24 dB | NF 3.33, 3.45 and 3.75 dB at 57, 60 and 66 GHz; Le 48.9 pH, Lin 117 pH; fT 130 GHz |
-| 2 | 2 | 1.5 mA | greatest maximum gain at 66 GHz at the plan's current | MSG 25.0 dB at 66 GHz, fT 148 GHz, 11.8 mA/um2 |
-| 3 | 2 | 3.0 mA | greatest maximum gain at 66 GHz at the plan's current | MSG 26.4 dB at 66 GHz, fT 176 GHz, 23.6 mA/um2 |
+| 2 | 2 | 1.5 mA | greatest maximum gain at 66 GHz at the stage's design current | MSG 25.0 dB at 66 GHz, fT 148 GHz, 11.8 mA/um2 |
+| 3 | 2 | 3.0 mA | greatest maximum gain at 66 GHz at the stage's design current | MSG 26.4 dB at 66 GHz, fT 176 GHz, 23.6 mA/um2 |
 
 At typical the same stage 1 gives 2.19, 2.26 and 2.45 dB with Le of 40.8 pH and Lin of 136 pH, and at
 fast_cold 1.27, 1.30 and 1.39 dB with Le of 31.4 pH and Lin of 156 pH. On the
 schematic core it gives 3.25, 3.36 and 3.62 dB at slow_hot, so the extraction costs about 0.1 dB. The
-stage-2 and stage-3 currents are the plan's starting points (about 1.5 and 3 mA, the latter set by
+stage-2 and stage-3 currents are the design's starting points (about 1.5 and 3 mA, the latter set by
 output compression), and the study chooses only their sizes.
 
 ## Bench and method
@@ -90,7 +90,7 @@ extraction all favour a smaller core at 3 mA, while eight emitters at 3.5 mA (3.
 ## Gain and fT at slow_hot
 
 The bare core's maximum gain at 60 GHz must be at least 24 dB, the low end of the 24 to 26 dB that the
-plan's gain budget leans on for 13 to 18 dB per stage once loaded to be stable. Stage 1 meets it with
+design's gain budget leans on for 13 to 18 dB per stage once loaded to be stable. Stage 1 meets it with
 24.6 dB. Its fT at slow_hot is 130 GHz, against about 180 GHz at the density of peak fT. A matched stage's
 gain grows with (fT / f)^2, so if stage 1 falls short of 6 dB at 66 GHz in its own bench, 4 mA at the
 same size raises fT to 145 GHz and costs no noise (3.70 dB).

@@ -33,6 +33,12 @@ below, and so are the figures, which describe the stage as it was on commit 2057
 | CB base feed | `XRcb`, rppd | 0.5 by 2 um, 1.17 kOhm | puts the CB base at the supply |
 | CB base bypass | `xbypass`, cell `cmim_array` | four 10 by 10 um cap_cmim, 0.61 pF | RF ground of the CB base |
 | CB damping | `XRd1` to `XRd4`, rppd | four of 10 by 0.5 um in parallel, 5 Ohm | damps the CB base node |
+
+The output of this document is the one that the run on 2057311 drew, into a 50 ohm port. The LNA's
+stage 1 has the output of `doc/lna.md` in its place.
+
+| part | instance | value on 2057311 | role |
+|---|---|---|---|
 | collector feed | `XLc`, gamlay inductor | one turn, w 8 um, inner diameter 90 um, 173.7 pH, Q 35.8 | resonates the output |
 | feed leads | `XWc1`, `XWc2`, gamlay lead | 20 um of 8 um each | Lc with its leads is 187.8 pH |
 | feed resistor | `XRp`, rppd | 0.5 by 10 um, 5.28 kOhm | across the feed, lowers its Q |
@@ -65,16 +71,16 @@ and the reference current is an ideal 0.5 mA.
 | slow_hot | 3.75 / 3.91 / 4.32 | 3.64 / 3.79 / 4.12 | 0.20 | -12.1 | 11.8 / 12.1 / 8.3 | 12.2 dB at 59 GHz | 1.108 | 2.916 mA (-2.8%) |
 | fast_cold | 1.69 / 1.71 / 1.82 | 1.57 / 1.61 / 1.71 | 0.12 | -12.0 | 11.0 / 13.9 / 15.7 | 16.2 dB at 64 GHz | 1.129 | 3.010 mA (+0.3%) |
 
-Every target is met at every corner.
+Every target of stage 1 (`doc/lna.md`, Targets) is met at every corner.
 
-| figure | target | worst of the three corners |
-|---|---|---|
-| NF minus NFmin, 57 to 66 GHz | at most 0.4 dB | 0.20 dB (slow_hot) |
-| S11, 57 to 66 GHz | at most -12 dB | -12.0 dB (fast_cold, at 57 GHz) |
-| mu, 1 to 200 GHz | at least 1.1 | 1.108 (slow_hot, at 1 GHz) |
-| collector current against 3.0 mA | within 5% | -2.8% (slow_hot) |
-| S21 at its peak, slow_hot | at least 10 dB | 12.2 dB |
-| S21 at 66 GHz, slow_hot | at least 6 dB | 8.3 dB |
+| figure | worst of the three corners |
+|---|---|
+| NF minus NFmin, 57 to 66 GHz | 0.20 dB (slow_hot) |
+| S11, 57 to 66 GHz | -12.0 dB (fast_cold, at 57 GHz) |
+| mu, 1 to 200 GHz | 1.108 (slow_hot, at 1 GHz) |
+| collector current against 3.0 mA | -2.8% (slow_hot) |
+| S21 at its peak, slow_hot | 12.2 dB |
+| S21 at 66 GHz, slow_hot | 8.3 dB |
 
 ![S11 from 57 to 66 GHz and Gamma_opt at 57, 60 and 66 GHz](stage1/smith.png)
 
@@ -177,11 +183,10 @@ row.
 
 ## The cascade budget
 
-At slow_hot, with stages 2 and 3 taken as the plan's NF of 3.5 dB and 6 dB of gain each, and every stage
+At slow_hot, with stages 2 and 3 taken as stand-ins of NF 3.5 dB and 6 dB of gain each, and every stage
 matched, `gamlay.noise.cascade_nf_db` gives the LNA an NF of 3.94, 4.08 and 4.67 dB at 57, 60 and 66 GHz.
 The band's worst is at 66 GHz, where stage 1 has 8.3 dB of gain and its own NF is 4.32 dB, and it is 0.17
-dB over the plan's 4.5 dB target at slow_hot. The LNA's binding row is 6.5 dB after extraction, and the 5
-dB stretch row keeps 0.3 dB in this budget.
+dB over the LNA's NF target at slow_hot. The stretch row nf_band_low keeps 0.3 dB in this budget.
 
 ## Half the core's emitters
 
