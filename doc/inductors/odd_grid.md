@@ -1,6 +1,6 @@
 # Coils and stubs of odd grid steps
 
-Written by `make study-coil-grid` (studies/coil_grid) on commit 7aed753 with uncommitted changes. Do not edit: run the study again.
+Written by `make study-coil-grid` (studies/coil_grid) on commit b2cd620. Do not edit: run the study again.
 
 The study draws 36 coils and 5 stubs whose widths, spacings and ring widths are odd numbers of 5 nm grid steps, each into its own GDS by `gamlay.build.write_gds`, and judges them with `signoff run --only drc` on the kit's KLayout deck. The coils take every w of 2.005, 3.335, 7.775, 11.995 um and s of 2.005, 3.055, 4.855, 5.995 um, one to three turns, each at its least inner diameter, 13.37 um above it and 97.13 um above it, held to 200 um. The spacing moves on by one value with each w, turn count and diameter, so every w meets every s. The stubs are 2.005 to 11.995 um wide and 80.03 to 699.99 um long, with both ground returns (ring and pin), and their end gap is the fixed 2 um. Inner diameters and stub lengths lie on the records' 0.01 um steps, so they are even numbers of grid steps. LVS and pex are left to the edge cells of `signoff/prims.toml`.
 
@@ -48,4 +48,4 @@ The study draws 36 coils and 5 stubs whose widths, spacings and ring widths are 
 | stub_w7p775_l544p99_pin_r1p555 | stub | 7.775 | 2 | 544.99 um, pin return | 157.29 | 1.555 | passed |
 | stub_w11p995_l699p99_ring_r1p995 | stub | 11.995 | 2 | 699.99 um, ring return | 199.85 | 1.995 | passed |
 
-signoff's verdict was SIGNOFF PARTIAL with drc alone run: 41 of 41 records passed, 0 failed and 0 were refused. The DRC took 65 s, and the whole study 71 s.
+signoff's verdict was SIGNOFF PARTIAL with drc alone run: 41 of 41 records passed, 0 failed and 0 were refused. The DRC took 57 s, and the whole study 61 s.
