@@ -4,18 +4,13 @@ from pathlib import Path
 import pytest
 
 from gamlay.ngspice import HARMLESS, TEMPERATURES, SimulationError, fault, run
+from gamlay.simulated import printed
 
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 def case(name):
     return (CASES / f"ngspice_{name}.spice").read_text()
-
-
-def printed(output, name):
-    values = re.findall(rf"^{re.escape(name)} = (\S+)$", output, re.M)
-    assert len(values) == 1
-    return float(values[0])
 
 
 # decks that must fail
