@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-BENCHES := ft sp noise dc
+BENCHES := ft sp noise dc p1db
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # xschem exits 1 with no netlist where HOME has no .xschem, and where many start in one second
@@ -18,7 +18,8 @@ XSCHEM := mkdir -p $(HOME)/.xschem && XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/x
 XSCHEM_TCL := set undo_type memory
 
 .PHONY: all prims stages lna benches models update-benches update-models update-digests signoff test clean study-nfmin study-stage1 \
-	study-coils bench-coils update-fit study-lna study-sweep study-coil-grid
+	cace datasheet \
+	study-coils bench-coils update-fit study-lna study-sweep study-coil-grid study-p1db
 .DELETE_ON_ERROR:
 
 all: prims stages benches
@@ -103,27 +104,27 @@ update-benches: benches
 update-digests: $(VENV)/installed
 	$(PYTHON) -m gamlay.digest tests/cases/drawings.digest
 
-# the studies, outside CI, each with its own packages
+# the studies, outside CI
 STUDY_JOBS ?= 2
 
-$(VENV)/study: studies/requirements.txt $(VENV)/installed
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r studies/requirements.txt
-	cp studies/requirements.txt $@
-
-study-nfmin: $(VENV)/study
+study-nfmin: $(VENV)/installed
 	PATH=$(VENV)/bin:$$PATH $(PYTHON) -m studies.nfmin_sizing.study build/study/nfmin_sizing doc/nfmin_sizing --jobs $(STUDY_JOBS)
 
 # the stage-1 study, outside CI: its tables and plots go to doc/stage1
-study-stage1: $(VENV)/study stages
+study-stage1: $(VENV)/installed stages
 	$(PYTHON) -m studies.stage1.study build/study/stage1 doc/stage1 --jobs $(STUDY_JOBS)
 
 # the LNA study, outside CI: its tables and plots go to doc/lna
-study-lna: $(VENV)/study lna
+study-lna: $(VENV)/installed lna
 	$(PYTHON) -m studies.lna.study build/study/lna doc/lna --jobs $(STUDY_JOBS)
 
 # the sp and noise benches of sign-off against the LNA study's sweeps and finer ones, outside CI: doc/benches/sweep.md
-study-sweep: $(VENV)/study lna
+study-sweep: $(VENV)/installed lna
 	$(PYTHON) -m studies.sweep.study build/study/sweep doc/benches --jobs $(STUDY_JOBS)
+
+# the compression bench against each of its levels held for 36 ns, outside CI: doc/benches/p1db.md
+study-p1db: $(VENV)/installed benches
+	$(PYTHON) -m studies.p1db.study build/study/p1db doc/benches --jobs $(STUDY_JOBS)
 
 # the coil solve, outside CI: the table that the coil model is fitted to; one BLAS thread a worker
 SOLVE_ENV := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1
@@ -138,6 +139,16 @@ bench-coils: $(VENV)/installed
 # coils and stubs of odd grid steps, each judged by signoff's DRC alone, outside CI: doc/inductors/odd_grid.md
 study-coil-grid: $(VENV)/installed
 	$(PYTHON) -m studies.coil_grid.study build/study/coil_grid doc/inductors/odd_grid.md --jobs $(STUDY_JOBS)
+
+# CACE's characterisation of the LNA's schematic, outside CI: build/cace/results.json
+CACE_JOBS ?= 2
+
+cace: lna benches
+	$(PYTHON) -m gamlay.characterise.run --jobs $(CACE_JOBS)
+
+# the datasheet, from the last signoff run on rx60 and the last make cace, both on a committed tree
+datasheet: $(VENV)/installed
+	$(PYTHON) -m gamlay.datasheet
 
 signoff: all
 	@failed=0; for config in $(CONFIGS); do \

@@ -91,7 +91,9 @@ def run(deck, folder, corner="typical", temp=27, params=None):
         raise ValueError(f"corner {corner!r}: allowed {', '.join(LIBRARIES)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    # ngspice runs its device models on two OpenMP threads unless told otherwise, whatever OMP_NUM_THREADS says
+    kit = (pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(kit.rstrip("\n") + "\nset num_threads=1\n")
 
     title, _, body = deck.partition("\n")
     header = [title] + [f".lib {file} {section}" for file, section in LIBRARIES[corner].items()] + [f".temp {temp}"]

@@ -13,7 +13,7 @@ import pytest
 
 from gamlay import rf
 from gamlay.ngspice import corners
-from gamlay.post import dc, noise, sp
+from gamlay.post import dc, noise, p1db, sp
 from studies.bench import BENCHES, LIMITS, BenchError, run_bench
 from studies.lna import study
 
@@ -36,7 +36,7 @@ def vectors(text):
 
 
 def test_bench_references_are_the_designs():
-    for name in ("sp", "noise", "dc"):
+    for name in ("sp", "noise", "dc", "p1db"):
         line = re.search(r"^\.param vdd=\S+ (.*)$", (BENCHES / f"{name}.spice").read_text(), re.M).group(1)
         given = {key: float(value) for key, value in (word.split("=") for word in line.split())}
         assert {key: given[key] for key in study.references()} == study.references(), name
@@ -109,3 +109,52 @@ def test_dc_power_against_the_sum_of_the_stage_and_reference_currents(tmp_path):
 def test_a_replacement_that_is_not_in_the_deck_is_refused(tmp_path):
     with pytest.raises(BenchError, match="not in the deck"):
         bench("sp", tmp_path, [("sp lin 400", "sp lin 10")])
+
+
+# the compression bench, cut after its second level at 6 ns
+
+TRAN = "tran 5.2083333333333e-13 30n 0 5.2083333333333e-13"
+
+
+def fourier_magnitude(output, vector):
+    """Magnitude of harmonic 1 in ngspice's `fourier` table of vector."""
+    table = output.split(f"Fourier analysis for {vector}:", 1)[1]
+    for line in table.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == "1":
+            return float(words[2])
+    raise AssertionError(f"no harmonic 1 for {vector}")
+
+
+def test_p1db_fundamental_against_ngspice_fourier_and_its_gain_against_s21(tmp_path):
+    folder = bench("p1db", tmp_path / "p1db", [(TRAN, TRAN.replace(" 30n ", " 6n ") + "\nfourier 60e9 v(rfout)")])
+    found = p1db.levels(p1db.read_record((folder / p1db.RECORD).read_text()))
+    assert [round(level.input_dbm, 6) for level in found] == [-50, -42]
+    assert all(level.settled for level in found)
+
+    # ngspice's fourier takes the last period of the run, the post script the last 60
+    by_ngspice = fourier_magnitude((folder / "deck.log").read_text(), "v(rfout)")
+    by_post = p1db.output_dbm(by_ngspice) - found[1].input_dbm
+    assert found[1].gain_db == pytest.approx(by_post, abs=0.1)
+
+    other = bench("sp", tmp_path / "sp")
+    s21 = sp.figures(rf.read_network(other / "lna.s2p"))["s21_60g_db"]
+    assert found[0].gain_db == pytest.approx(s21, abs=0.3)
+
+
+# the drive divided at fast_cold, a case of its own
+
+@pytest.mark.miss("at fast_cold the LNA divides a drive of -31 dBm: a line at 30 GHz, half the drive's frequency, "
+                  "within 2 dB of the fundamental 2 to 3 ns after the drive starts")
+def test_no_line_at_half_the_drive_at_fast_cold(tmp_path):
+    staircase = re.search(r"(?m)^Venv env 0 pwl\([^)]*\)", (BENCHES / "p1db.spice").read_text()).group(0)
+    folder = run_bench("p1db", tmp_path, "fast_cold", [
+        (staircase, "Venv env 0 pwl(0 0 0.1n {a8} 3n {a8})"),
+        (TRAN, TRAN.replace(" 30n ", " 3n ")),
+    ])
+    record = p1db.read_record((folder / p1db.RECORD).read_text())
+    (first, stop), = p1db.plateaus(record.envelope)
+    _, last = p1db.windows(first, stop, len(record.time), "the held level")
+    line_dbc, line_hz = p1db.greatest_line(record.output[last])
+    assert p1db.available_dbm(float(record.envelope[first])) == pytest.approx(-31)
+    assert line_dbc < -40, f"{line_dbc:.1f} dBc at {line_hz / 1e9:g} GHz"

@@ -43,6 +43,7 @@ C {devices/code_shown.sym} 20 40 0 0 {name=sweep only_toplevel=true value="
 .param vdd=1.8 iref1=0.5e-3 iref2=0.375e-3 iref3=0.4e-3 code=15
 .control
 set noaskquit
+set num_threads=1
 listing expand > listing.txt
 alterparam code = 0
 reset

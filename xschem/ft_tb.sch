@@ -43,6 +43,7 @@ C {devices/lab_pin.sym} 880 -30 0 0 {name=l25 lab=0}
 C {devices/code_shown.sym} 20 40 0 0 {name=sweep only_toplevel=true value="
 .control
 set noaskquit
+set num_threads=1
 echo * emitter current, collector current, unity current-gain frequency > ft_points.txt
 foreach ie 2e-3 4e-3 6e-3 8e-3 10e-3 11e-3 12e-3 13e-3 14e-3 15e-3 16e-3 17e-3 18e-3 20e-3 22e-3 24e-3
   alter ibias dc = $ie

@@ -85,8 +85,7 @@ some of their runs at 85 C met singular matrices on the way to the operating poi
     make study-nfmin      # the sizing study, outside CI: tables and plots into doc/nfmin_sizing/
 
 The sizing study sweeps the cascode core's emitter count and current on its schematic and on its
-extraction by `signoff extract`, and chooses the stage sizes. It installs its plotting package from
-`studies/requirements.txt`, and `doc/nfmin_sizing.md` describes the choice.
+extraction by `signoff extract`, and chooses the stage sizes. `doc/nfmin_sizing.md` describes the choice.
 
 ## The LNA's stages
 
@@ -115,27 +114,43 @@ planted cases and the floorplan sum, and `doc/lna.md` describes the design and i
 `signoff/rx60.toml` holds the LNA to the rows of the specification (`signoff/rx60.limits.toml`) on every
 `make test`. Until the LNA is laid out, signoff simulates its schematic, `build/stages/lna.spice` with the
 coil model, and judges each row as the item ROW/schematic, while each row's own item stays open in
-`signoff/pending`. Three testbenches print the figures, each drawn in xschem and netlisted into `benches/`:
+`signoff/pending`. Four testbenches print the figures, each drawn in xschem and netlisted into `benches/`:
 
 | bench | testbench | analysis | post script | prints |
 |---|---|---|---|---|
 | sp | `xschem/sp_tb.sch` | `.sp` from 1 to 200 GHz in 1 GHz steps | `gamlay.post.sp` | s21_60g_db, s21_droop_db, s11_max_db, s22_max_db, k_min, mu_min |
 | noise | `xschem/noise_tb.sch` | `.noise` from 57 to 66 GHz, noiseless source and load | `gamlay.post.noise` | nf_max_db and its frequency |
 | dc | `xschem/dc_tb.sch` | operating point with the reference currents at codes 0, 1 and 15 | `gamlay.post.dc` | pdc_mw, ic1_ma to ic3_ma, npn_vce_max_v |
+| p1db | `xschem/p1db_tb.sch` | transient at 60 GHz with the input power stepped through eight levels | `gamlay.post.p1db` | ip1db_dbm, and the gain, supply current and greatest spur at each level |
 
 The planted faults of the LNA are patches in `tests/faults/`, and `doc/benches.md` gives the benches, the
 figures at each corner, what each fault did and the checks of each post script against a second
 calculation.
 
     make study-sweep      # the benches' sweeps against the LNA study's and finer ones, outside CI: doc/benches/sweep.md
+    make study-p1db       # the compression bench's staircase against levels held alone, outside CI: doc/benches/p1db.md
+
+CACE 2.13 characterises the LNA from the same testbenches. `cace/lna.yaml` holds one parameter for each row
+of the specification that a bench measures, with the row's name, limit and unit, and a test holds the two
+files equal. `make cace` copies each testbench into `build/cace/templates` with one code block appended,
+which loads the corner that CACE names and writes the row's figure where CACE reads it, runs CACE with one
+ngspice thread a job (`CACE_JOBS`, default 2), and writes every figure and the sweeps into
+`build/cace/results.json`. A bench that CACE does not complete is run as its plain ngspice deck instead, and
+the output and the datasheet say so. `make datasheet` then prints `doc/datasheet/lna.md` from signoff's
+report of the last `signoff run signoff/rx60.toml` and from CACE's results, both of one committed tree.
+
+    make cace             # CACE's run of every row the benches measure, outside CI: build/cace/results.json
+    make datasheet        # doc/datasheet/lna.md and its plots, from the last signoff run and make cace
 
 ## Repository
 
 | folder | holds |
 |---|---|
-| `gamlay/` | the Python package: records, drawing, xschem views, RF figures, cascade noise, the sizing choice, own extraction |
+| `gamlay/` | the Python package: records, drawing, xschem views, RF figures, cascade noise, the sizing choice, own extraction, the datasheet |
 | `gamlay/readback/` | drawn devices read back out of a GDS, one module a kind (npn, resistor, mim, coil) and the net tracing they share |
 | `gamlay/post/` | the post scripts of the sign-off benches, one module a bench |
+| `gamlay/characterise/` | CACE's run of the LNA: the templates and corner files, the figure written in each run, the check of `cace/lna.yaml` against the specification, and `make cace` |
+| `cace/` | the CACE datasheet of the LNA and its post step of the spread row |
 | `gamlay/inductor/` | TopMetal2 coils and stubs: their shape, records, trace, partial-element solve, fit, model, coupling and report |
 | `models/` | `inductor.lib`, the coil model's subcircuit (`make update-models`), the solve's table (`make study-coils`) and the fitted coefficients (`make update-fit`) |
 | `xschem/` | the LNA's stage schematics and symbols, and testbenches |

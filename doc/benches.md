@@ -20,6 +20,7 @@ does.
 | sp | `.sp` from 1 to 200 GHz in 1 GHz steps (200 points), both ports 50 ohm | reads the Touchstone file with `gamlay.rf` | s21_60g_db, s21_droop_db, s11_max_db, s22_max_db, k_min, mu_min |
 | noise | `.noise` from 57 to 66 GHz in 1 GHz steps, source and load 50 ohm with `noisy=0` | adds the source's noise at 290 K to the input-referred density | nf_max_db, nf_max_ghz |
 | dc | operating point at each stage's reference current times 0, 1/15 and 15/15 | walks the npn13G2 devices of ngspice's flattened listing | pdc_mw, ic1_ma, ic2_ma, ic3_ma, npn_vce_max_v, npn_vce_code0_v and the others by code, npn_count |
+| p1db | transient at 60 GHz for 30 ns, the available input power stepped through eight levels from -50 to -31 dBm | reads each level in its last 1 ns window by a Fourier sum over whole periods | ip1db_dbm, gain_db, and by level pinK_dbm, gainK_db, iddK_ma, lineK_dbc, lineK_ghz; line_dbc, line_ghz, unsettled |
 
 The band figures take every swept point from 57 to 66 GHz inclusive, and the droop, K and mu take the
 whole sweep. The droop is the peak of S21 anywhere in the sweep less the least S21 in the band.
@@ -35,6 +36,53 @@ that reason.
 Both RF ports of the dc bench are terminated in 50 ohm. Left open, the node between the input port and
 the input cmim floats, ngspice reports a singular matrix and reaches the operating point only by gmin
 stepping, and the supply current came out 72 uA low with stage 2's current 0.5% high.
+
+## The compression bench
+
+The p1db testbench drives RFIN from a 50 ohm source whose open-circuit voltage is v(env) sin(2 pi 60 GHz t),
+and loads RFOUT with 50 ohm. The envelope v(env) is a staircase through the available input powers
+-50, -42, -38, -36, -34.5, -33, -32 and -31 dBm. Each level is held up to a whole nanosecond (the ends are
+3, 6, 9, 12, 16, 20, 25 and 30 ns) after a ramp of 0.1 ns. The deck resamples v(env), v(rfout) and the
+supply current onto 32 points a period with `linearize` and writes them with `wrdata`. The post script
+`gamlay.post.p1db` finds each level from the plateaus of v(env), so the levels are given once, in the
+testbench.
+
+A level is read in its last 1 ns window (60 periods). Its fundamental is a Fourier sum over those whole
+periods, and the level has settled when the window before gives a fundamental within 0.05 dB. The small-signal
+gain is the gain at -50 dBm, and ip1db_dbm is the input power where the gain first falls 1 dB below it,
+interpolated between the two levels around the crossing. Every level up to that crossing must have settled,
+or the run fails and gives no figure. A level past the crossing that has not settled is never read, and is
+only counted in `unsettled`. For each level read, the post script also prints the mean supply current and
+the greatest line of the output's spectrum that is no harmonic of the drive, in dBc.
+
+The levels form one staircase because the LNA's bias settles slowly under drive. Rectification at the
+base-emitter junctions moves each stage's bias through RB and its base bypass caps with a time constant of
+about 11 ns, so a run of one level needs 24 ns or more before it is read. Eight such runs would take eight
+times the bench's 30 ns. On a staircase each level starts from the bias of the one below it, and the
+greatest change over the last two windows of any level read is 0.044 dB (typical, -33 dBm).
+
+The staircase still reads less compression than a level held alone for 36 ns, and the settling test does
+not see it. `make study-p1db` compares the two at every level and corner (`doc/benches/p1db.md`). The
+staircase's gain lies up to 0.39 dB above the 36 ns gain, while its levels change by 0.044 dB at most over
+their last two windows. The bench's iP1dB therefore lies 3.86 dB above the 36 ns figure at typical
+(-31.72 against -35.58 dBm), 1.17 dB above it at slow_hot and 0.35 dB above it at fast_cold. At typical the
+36 ns compression grows by only 0.22 dB from -34.5 to -31 dBm, so a small error of gain moves the point far,
+and the staircase reaches 1 dB only at its last level. The row's worst corner, fast_cold, is the one read
+closest.
+
+The maximum time step equals the output step, T/32 (0.52 ps). With 0.5 ps steps `linearize` interpolated
+between points that do not lie on its grid, and a line at -60 dBc and 20 GHz appeared at every level and
+corner. On the common grid the floor lies below -88 dBc at -50 dBm. Lines next to the carrier (59, 61 and
+62 GHz) are the last window's view of a level that still moves a little, not tones. ngspice's KLU solver ran
+the bench 30% faster with equal figures at typical, but at slow_hot it reported a singular matrix in the
+operating point and reached it by gmin stepping, so the bench keeps the default solver.
+
+At fast_cold the LNA divides the drive from about -32 dBm: a line at 30 GHz, half the drive's frequency,
+rises to within a few dB of the fundamental, the supply current jumps and the levels above stop settling.
+The crossing at fast_cold lies below that, at -35.6 dBm, so the bench reads it, and the two levels above
+are counted as unsettled. The case is kept on its own in `tests/test_lna_benches.py`: at fast_cold with the
+drive held at -31 dBm, the greatest line that is no harmonic must lie under -40 dBc. It reads -2.1 dBc at
+30 GHz, so the test is a listed miss while the LNA divides its drive.
 
 ## Figures on the schematic
 
@@ -64,6 +112,22 @@ The mismatch rows run 30 fixed-seed samples at typical. S21 at 60 GHz lies from 
 on the schematic. The stage-1 current spreads by 9.84% sigma over mean against the 3% of the stretch row
 `bias_spread`. Each stage is biased from a reference npn13G2 of one emitter, and the nmos sink of the bias
 step is not built; no hand calculation of this spread was made.
+
+The compression bench's figures come from `signoff run signoff/rx60.toml` on the work tree that added it
+(c71d754 and the bench, before it was committed), and are the same in the runs named under Time in CI.
+
+| figure | typical | slow_hot | fast_cold |
+|---|---|---|---|
+| iP1dB (dBm) | -31.72 | -31.78 | -35.57 |
+| small-signal gain at -50 dBm (dB) | 31.03 | 23.42 | 38.92 |
+| supply current at -50 dBm (mA) | 8.29 | 8.07 | 8.90 |
+| supply current at the last level read (mA) | 13.17 at -31 dBm | 9.03 at -31 dBm | 23.72 at -33 dBm |
+| greatest line that is no harmonic (dBc) | -58.8 at 48 GHz | -65.0 at 61 GHz | -56.5 at 62 GHz |
+| levels past the crossing that did not settle | 0 | 0 | 2 (-32 and -31 dBm) |
+
+iP1dB misses its stretch row of -25 dBm at every corner, worst at fast_cold, where the gain is highest. The
+bias mirrors rectify the drive, so the supply current rises with the input: by 59% at -31 dBm at typical,
+and by 90% at fast_cold before the drive is divided.
 
 ## Planted faults
 
@@ -95,6 +159,36 @@ In the same run on two cores, `.ci/run` took 1143 s in all: 91 s for the unit te
 `signoff run signoff/rx60.toml` 27 s for spec (the three benches at three corners and the 30 mismatch
 samples) and 14 s for the six faults, each planted in a copy of the project and rebuilt with `make lna`. The rest is the primitives' sign-off, whose faults take 658 s.
 
+## CACE and the datasheet
+
+CACE 2.13 runs the same four testbenches for the characterisation behind the datasheet. `cace/lna.yaml`
+holds one parameter for each row of the specification that the sp, noise, dc and p1db benches measure, with
+the row's name, limit and unit. A stretch row's limit has `fail: false`, so it never fails CACE. The
+specification's corners pair a process with a supply and a temperature, and CACE sweeps its conditions as a
+full product, so the corner is one condition whose values are the corner names. A mismatch row runs at
+`typical_mismatch`, the typical corner with the kit's mismatch libraries, over iterations 1 to 30, which are
+the seeds and so the samples that signoff runs. `tests/test_cace.py` holds the datasheet to the limits file
+and fails on a row whose name, limit or unit differs, a row missing from either file, and a garbled file.
+
+`make cace` (`gamlay.characterise.run`) writes a corner file for each corner and copies each testbench
+into `build/cace/templates` with one code block appended. The block includes the corner file that CACE's
+`corner` names, sets the seed from `iterations`, includes the coil model and the DUT netlist that CACE
+writes from `xschem/lna.sch`, and after the bench's own analyses calls `gamlay.characterise.figures`. That
+runs the bench's post script in the run folder as signoff does, and writes the figure of the row named by
+the condition `row` where CACE reads it, in SI units, because CACE scales the row's limit by its unit (15 mW
+becomes 0.015). The spread row's sigma over mean is taken by `cace/scripts/spread.py` over the collated
+samples, with the sample standard deviation as signoff takes it. `make cace` holds CACE's DUT netlist
+equal to `build/stages/lna.spice`, reads every run folder back, and runs a bench that CACE did not
+complete as its plain deck of `benches/` with the same corner files. `build/cace/results.json` records which
+way each bench ran.
+
+`make datasheet` (`gamlay.datasheet`) prints `doc/datasheet/lna.md` from signoff's report of the last run
+of `signoff/rx60.toml` and from CACE's results. It refuses a report whose input files differ from the work
+tree, CACE results of another commit, and a work tree with uncommitted changes, so the datasheet names the
+one commit that made it. Its figure of merit is equation (9) of "A 60 GHz Broadband LNA With Joined Variable
+Gain Control and Switching in 22 nm FD-SOI" (Section IV), and `tests/test_datasheet.py` holds it to that
+paper's own figures, which give 856.
+
 ## Second calculations
 
 `tests/test_lna_benches.py` runs each bench deck at typical with ngspice outside signoff and holds each
@@ -108,9 +202,14 @@ post script's figure to the same quantity reached another way. On ec0fe16:
 | NF, greatest in band | 3.081 dB at 66 GHz | 3.081 dB at 66 GHz | the same |
 | VCE at code 0 | 1.49346 V | 1.49345 V | vbe less vbc of each device from `show` |
 | DC power at code 15 | 14.751 mW | 14.751 mW | the supply times the three stage currents and the three reference currents |
+| gain at -42 dBm, from the fundamental | 30.810 dB | 30.817 dB | ngspice's `fourier` of the same run, over its last period |
+| small-signal gain, -50 dBm | 31.025 dB | 31.163 dB | S21 at 60 GHz from the sp bench |
 
-The tests allow 0.005 dB for S21 and S11, 0.2 dB for NF, 5 mV for VCE and 1% for the power, which catch a
-factor of 2, a swapped port or band edge and a sign.
+The tests allow 0.005 dB for S21 and S11, 0.2 dB for NF, 5 mV for VCE, 1% for the power, 0.1 dB for the
+fundamental and 0.3 dB for the transient's small-signal gain, which catch a factor of 2, a swapped port or band
+edge and a sign. The compression bench's test runs the deck to 6 ns, the end of its second level. The
+transient's gain lies 0.14 dB under S21. The trapezoidal step of T/32 moves the response up by 0.3% in
+frequency, which accounts for about 0.05 dB on the slope of S21 at 60 GHz; the rest was not traced.
 
 `make study-sweep` runs the sp and noise benches in their CI form beside the LNA study's own benches and
 beside sweeps ten times finer (`doc/benches/sweep.md`). The CI form takes the study's frequencies, so every
