@@ -642,7 +642,9 @@ def markdown(sheet, plots):
         "G and F are the power gain and the noise factor in linear terms. G is S21 at 60 GHz and F is taken from "
         "the least noise figure from 57 to 66 GHz, as the paper gives NFmin. BW is the span around the peak of "
         "S21 where S21 stays within 3 dB of the peak. Gain, iP1dB and PDC are signoff's figures at the corner. "
-        "Where signoff did not measure a row, CACE's figure is taken and marked (CACE).",
+        "Where signoff did not measure a row, CACE's figure is taken and marked (CACE). iP1dB is read by the "
+        "compression bench on a staircase of input levels, and a level held alone for 36 ns compresses further, "
+        "so iP1dB and the figure of merit read high; `doc/benches/p1db.md` compares the two at each corner.",
         table(["", *corners, "22 nm paper, high gain"], merit_rows(sheet.merits)),
     ]
 

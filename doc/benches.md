@@ -113,8 +113,7 @@ on the schematic. The stage-1 current spreads by 9.84% sigma over mean against t
 `bias_spread`. Each stage is biased from a reference npn13G2 of one emitter, and the nmos sink of the bias
 step is not built; no hand calculation of this spread was made.
 
-The compression bench's figures come from `signoff run signoff/rx60.toml` on the work tree that added it
-(c71d754 and the bench, before it was committed), and are the same in the runs named under Time in CI.
+The compression bench's figures come from `signoff run signoff/rx60.toml` on c1e3a73, on six cores.
 
 | figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
