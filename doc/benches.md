@@ -154,9 +154,17 @@ until the layout exists.
 
 ## Time in CI
 
-In the same run on two cores, `.ci/run` took 1143 s in all: 91 s for the unit tests, and in
-`signoff run signoff/rx60.toml` 27 s for spec (the three benches at three corners and the 30 mismatch
-samples) and 14 s for the six faults, each planted in a copy of the project and rebuilt with `make lna`. The rest is the primitives' sign-off, whose faults take 658 s.
+`.ci/run` on c1e3a73, in a fresh clone with an empty HOME on two cores (`taskset -c 0,1`), took 1621 s in
+all: 138 s for the unit tests, and in `signoff run signoff/rx60.toml` 247 s for spec (the four benches at
+three corners and the 30 mismatch samples) and 24 s for the six faults, each planted in a copy of the
+project and rebuilt with `make lna`. The rest is the primitives' sign-off, whose faults take 796 s.
+
+The compression bench takes most of the spec check. Its three runs took 84 s at typical, 70 s at slow_hot
+and 138 s at fast_cold, where the divided drive cuts ngspice's time steps. signoff starts the corners in
+the order of the specification, so on two cores fast_cold starts last, and the bench ends 208 s after it
+starts, 28 s over the three minutes that the bench was given. Every bench deck sets `num_threads=1`,
+because ngspice otherwise runs its device models on two OpenMP threads whatever OMP_NUM_THREADS says, and
+two runs on two cores then wait on each other's threads.
 
 ## CACE and the datasheet
 

@@ -1,4 +1,4 @@
-# The compression bench against levels held for 36 ns, from make study-p1db on c71d754 with uncommitted changes
+# The compression bench against levels held for 36 ns, from make study-p1db on 8383812
 
 The compression bench (`benches/p1db.spice`) drives the LNA at 60 GHz from 50 ohm through a staircase of 8 input levels, each held for 3 to 5 ns and read in its last 1 ns window by `gamlay/post/p1db.py`. The study runs the same deck once more for each level with v(env) held at that level from 0.1 ns to 36 ns, and reads the run in its last 1 ns window in the same way. The change of a level is that of its fundamental output over its last two windows.
 
