@@ -8,7 +8,6 @@ with the reason it can't change a figure.
 
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -81,24 +80,14 @@ def corners(limits, names=tuple(LIBRARIES)):
     return found
 
 
-def run(deck, folder, corner="typical", temp=27, params=None):
-    """Runs deck (a title line, then the circuit) in folder with the HBT, resistor and capacitor models of corner.
-
-    Returns ngspice's output. The temperature is temp, not the corner's own, so a caller that wants both
-    passes TEMPERATURES[corner].
-    """
-    if corner not in LIBRARIES:
-        raise ValueError(f"corner {corner!r}: allowed {', '.join(LIBRARIES)}")
+def run_deck(deck, folder):
+    """Runs a whole deck in folder, one thread, with the kit's .spiceinit, and returns ngspice's output."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice runs its device models on two OpenMP threads unless told otherwise, whatever OMP_NUM_THREADS says
     kit = (pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(kit.rstrip("\n") + "\nset num_threads=1\n")
-
-    title, _, body = deck.partition("\n")
-    header = [title] + [f".lib {file} {section}" for file, section in LIBRARIES[corner].items()] + [f".temp {temp}"]
-    header += [f".param {name}={value}" for name, value in (params or {}).items()]
-    (folder / "deck.spice").write_text("\n".join(header) + "\n" + body)
+    (folder / "deck.spice").write_text(deck)
 
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     result = subprocess.run(
@@ -116,3 +105,17 @@ def run(deck, folder, corner="typical", temp=27, params=None):
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} in {folder}; see deck.log")
     return result.stdout
+
+
+def run(deck, folder, corner="typical", temp=27, params=None):
+    """Runs deck (a title line, then the circuit) in folder with the HBT, resistor and capacitor models of corner.
+
+    Returns ngspice's output. The temperature is temp, not the corner's own, so a caller that wants both
+    passes TEMPERATURES[corner].
+    """
+    if corner not in LIBRARIES:
+        raise ValueError(f"corner {corner!r}: allowed {', '.join(LIBRARIES)}")
+    title, _, body = deck.partition("\n")
+    header = [title] + [f".lib {file} {section}" for file, section in LIBRARIES[corner].items()] + [f".temp {temp}"]
+    header += [f".param {name}={value}" for name, value in (params or {}).items()]
+    return run_deck("\n".join(header) + "\n" + body, folder)

@@ -21,10 +21,10 @@ from pathlib import Path
 import yaml
 
 from gamlay.characterise import BENCHES, BUILD, LIMITS, MISMATCH, ROOT, CharacteriseError, spec_rows
-from gamlay.characterise.figures import PRINTED, printed_figures
+from gamlay.characterise.figures import PRINTED, post, printed_figures
 from gamlay.characterise.templates import MODELS, corners, write_corners, write_templates
 from gamlay.kit import KIT, KitError, pdk_root
-from gamlay.ngspice import fault
+from gamlay.ngspice import SimulationError, run_deck
 
 DATASHEET = ROOT / "cace" / "lna.yaml"
 NETLIST = ROOT / "build" / "stages" / "lna.spice"
@@ -127,28 +127,20 @@ def read_cace(run, rows):
 
 def plain_run(bench, name, header, seed, folder):
     """Runs the plain deck of benches/ at one corner file and seed, then its post script; returns
-    (folder, printed figures)."""
-    folder.mkdir(parents=True, exist_ok=True)
+    (folder, printed figures).
+
+    The deck's own default supply is set to the corner's, as signoff sets it, since a later .param wins.
+    """
     title, _, body = (ROOT / "benches" / f"{bench}.spice").read_text().partition("\n")
-    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    deck = f"{title}\n{header}.option seed={seed}\n.include {MODELS}\n{body}"
-    # the corner's own supply must follow the deck's default one, as in a CACE template
-    supply = re.search(r"(?m)^\.param vdd=\S+", header).group(0)
-    deck = deck.replace("\n.end\n", f"\n{supply}\n.end\n") if "\n.end\n" in deck else deck + f"{supply}\n"
-    (folder / "deck.spice").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment(),
-                            capture_output=True, text=True)
-    (folder / "deck.log").write_text(result.stdout + result.stderr)
-    found = fault(result.stdout + result.stderr)
-    if result.returncode != 0 or found:
-        said = f": {found[0]}, {found[1]!r}" if found else ""
-        raise CharacteriseError(f"ngspice failed on {bench} at {name} in {folder}{said}")
-    post = subprocess.run([sys.executable, "-m", f"gamlay.post.{bench}"], cwd=ROOT,
-                          env=dict(environment(), SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
-    (folder / PRINTED).write_text(post.stdout)
-    if post.returncode != 0:
-        raise CharacteriseError(f"the {bench} post script failed at {name} in {folder}: {post.stderr.strip()}")
-    return folder, printed_figures(post.stdout, str(folder / PRINTED))
+    supply = re.search(r"(?m)^\.param vdd=(\S+)", header).group(1)
+    body, count = re.subn(r"(?m)^(\.param vdd=)\S+", rf"\g<1>{supply}", body)
+    if count != 1:
+        raise CharacteriseError(f"benches/{bench}.spice: {count} default supplies, expected 1")
+    try:
+        run_deck(f"{title}\n{header}.option seed={seed}\n.include {MODELS}\n{body}", folder)
+    except SimulationError as error:
+        raise CharacteriseError(f"{bench} at {name}: {error}") from None
+    return folder, printed_figures(post(bench, folder), str(folder / PRINTED))
 
 
 def fall_back(bench, rows):
