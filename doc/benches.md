@@ -199,7 +199,8 @@ paper's own figures, which give 856.
 ## Second calculations
 
 `tests/test_lna_benches.py` runs each bench deck at typical with ngspice outside signoff and holds each
-post script's figure to the same quantity reached another way. On ec0fe16:
+post script's figure to the same quantity reached another way. The first six rows are from a run on
+ec0fe16, and the two rows of the compression bench from a scratch run of the test's own steps on 7843a40:
 
 | figure | post script | second calculation | by |
 |---|---|---|---|
