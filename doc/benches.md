@@ -27,11 +27,12 @@ whole sweep. The droop is the peak of S21 anywhere in the sweep less the least S
 
 The dc bench stands in for the bias DAC, which is not built: it sets every stage's reference current to
 0, to 1/15 and to the full design value, the currents of codes 0, 1 and 15. With no reference current the
-CE device is off and its collector rises toward the CB base, so the greatest VCE is found at code 0. The
-post script reads every npn13G2 from the listing by the kit's model (`npn13g2_nx_vbic`, which the
-npn13G2l and npn13G2v do not use), so no device list is typed by hand, and it fails when the listing holds
-none. The LNA holds no sg13_lv device yet, so the bench prints no `lv_vmax_v`, and `lv_soa` stays open for
-that reason.
+CE device is off and its collector rises toward the CB base, so the greatest VCE is found at code 0. At
+1.89 V and 85 C that VCE is above the 1.6 V of npn_vce at every process corner, a crossing that the three
+corners do not reach. The post script reads every npn13G2 from the listing by the kit's model
+(`npn13g2_nx_vbic`, which the npn13G2l and npn13G2v do not use), so no device list is typed by hand, and
+it fails when the listing holds none. The LNA holds no sg13_lv device yet, so the bench prints no
+`lv_vmax_v`, and `lv_soa` stays open for that reason.
 
 Both RF ports of the dc bench are terminated in 50 ohm. Left open, the node between the input port and
 the input cmim floats, ngspice reports a singular matrix and reaches the operating point only by gmin
@@ -103,9 +104,9 @@ dc bench's power is taken from the node voltage of the supply.
 | DC power at code 15 (mW) | 14.75 | 13.77 | 15.71 | pdc (stretch) | at most 15 |
 | stage currents at code 15 (mA) | 2.971 / 1.521 / 2.428 | 2.916 / 1.492 / 2.367 | 3.008 / 1.546 / 2.482 | | |
 
-Every binding row that a bench measures is met on the schematic at every corner. The greatest VCE is the
-CE device of stage 1 at code 0 and slow_hot, 79 mV under the limit. The power misses its stretch row at
-fast_cold, and S22 meets its stretch row with 0.4 dB to spare at slow_hot.
+Every binding row that a bench measures is met on the schematic at the three corners. The greatest VCE is
+the CE device of stage 1 at code 0 and slow_hot, 79 mV under the limit. The power misses its stretch row
+at fast_cold, and S22 meets its stretch row with 0.4 dB to spare at slow_hot.
 
 The mismatch rows run 30 fixed-seed samples at typical. S21 at 60 GHz lies from 28.62 to 32.93 dB
 (sigma 1.15 dB) and the band's greatest NF from 3.02 to 3.17 dB, so `s21_60g_mc` and `nf_band_mc` are met
